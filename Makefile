@@ -1,0 +1,48 @@
+# shortcycle-adc build and checks
+
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+XSCHEM_CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(XSCHEM_CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines; we restore them so that decks can include the file
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+include mk/logic.mk
+
+PYTHON ?= python3
+CONFIG := signoff/shortcycle.toml
+
+.PHONY: build typ test unit signoff clean
+build: netlist cosim
+
+# one bench at one corner, e.g. make sim BENCH=settle CORNER=ss_cold
+BENCH ?= typ
+CORNER ?= tt
+.PHONY: sim
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the eight DC inputs on transistors at tt, trim code 16, each code against ideal
+typ: build
+	signoff sim $(CONFIG) typ --corner tt | grep -E "^ *(trim_code|code|ideal|error_lsb|supply_current_ua)"
+
+unit:
+	$(PYTHON) -m pytest -q tests/tools
+
+signoff: build
+	signoff run $(CONFIG)
+
+test: build unit signoff
+
+clean:
+	rm -rf build

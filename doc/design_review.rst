@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic, and reported
+only faults they could show with a failing case. A second reading of the plan and the specification later
+added five more cases (R10 to R14). Every case below changed the plan or the design unless the fix column
+says otherwise, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - The latch gates were reset in phi2 while their coupling capacitors stayed on the OTA output. The hold
+       phase puts the same value back in phi1, so from P2 on both latches compared zero with their shifts,
+       and the eight DC inputs converted to 255, 255, 511, 511, 511, 511, 767 and 767.
+     - critical
+     - The input plate of Cin sits on vcm in phi2 while the gates reset, and moves to the OTA output in phi1.
+     - typ bench (eight DC inputs at tt on transistors). threshold bench, whose source holds its value from
+       phi2 through phi1 as the OTA does.
+   * - R2
+     - The threshold shift, the strobe and the top-plate sampling all hung on phi1's falling edge. A strobe
+       200 ps before the shift settled tripped latch H near 62 mV, crossed offsets could set H with L clear
+       and short vrefp to vrefn through two switches, and about 1 fC of kickback moved the output 0.5 mV.
+     - major
+     - The shift is applied when phi1 rises and removed in phi2. The top plates, then the bottom plates and
+       Cin, open when phi1 falls, and the strobe fires about 1 ns later. H set with L clear decodes as
+       d = 0 in the reference select and in the adder.
+     - threshold bench with the converter's phase generator (ss_cold in CI, ff_hot once by hand). settle
+       bench figure kick_mv (residue with the latches strobed against unstrobed, latches at 125 ± 5 mV).
+       logic bench case with H set and L clear.
+   * - R3
+     - Trim units that floated when off made the series node's capacitance depend on the code, so steps ran
+       from 0.183 % down to 0.022 % and code 16 sat 0.53 % off nominal.
+     - major
+     - Each unit switches between the Cf output plate and vcm and never floats. The series capacitor is
+       sized with the node's parasitics, and the largest step must stay below 0.085 %.
+     - trim bench, dG of all 32 codes and the largest step at every corner.
+   * - R4
+     - Bisecting the trim code on the sign of the estimate returns the code on one fixed side of zero, so
+       with dG(12) = +0.070 % and dG(13) = -0.010 % it keeps code 12 and misses the 0.06 % limit.
+     - major
+     - After the bisection the procedure measures both codes beside the sign change and keeps the smaller
+       |dG|, with enough conversions for 0.02 LSB on each discontinuity.
+     - Not built yet. The trim procedure and its trimtest cases belong to a later stage and are listed in
+       signoff/pending.
+   * - R5
+     - A 66 dB gain floor lets the per-cycle finite-gain error reach 0.17 %, so its change across the swing
+       can exceed the 0.07 % that the budget assumed. At ss_hot the weak-inversion stacks lose most of their
+       margin in the full-scale hold.
+     - major
+     - DC gain of at least 74 dB up to ±0.37 V and 60 dB at ±0.5 V differential output at every corner.
+       dG is taken from the break-point residue step, headroom is checked at ss_cold and ss_hot, and the model
+       carries the gain at three amplitudes. Sampling the input on Cs and Cf to keep full scale off the OTA
+       was not adopted, because residues reach ±Vref for full-scale inputs anyway.
+     - loop bench prints the DC gain at 0.1, 0.25, 0.37 and 0.5 V at every corner. The model part is not
+       built yet.
+   * - R6
+     - The convert bench at ss_cold, as one serial run, was estimated at 28 CPU-minutes and the whole CI
+       run at 45 minutes on 8 cores.
+     - major
+     - The 32-code table is built in one ngspice session per worker, and the eight inputs may run as up to
+       four single-threaded processes inside the bench.
+     - CPU time of each deck at ss_cold and the wall time of signoff run, in the README.
+   * - R7
+     - With Ch = 1 pF and Cs = Cf = 0.5 pF, kT/C alone is 162 uV rms at 85 C and the total about 290 uV, so
+       SNR is 57.8 dB before distortion.
+     - minor (stretch row)
+     - Ch = 2 pF, Cs = Cf = 1 pF, OTA current about 120 uA, noise budget 200 uV with the OTA's noise factor.
+     - Not built yet. The model's sndr row with noise from .noise at 85 C belongs to the model stage.
+   * - R8
+     - A pin clock whose phases touch or overlap by 1 ns cleared the decision latches while phi2 was still
+       high, so every code read 511.
+     - minor
+     - The macro makes its own non-overlapping phases from kit cells, with a gap of at least 3 ns at ff_hot,
+       and the latches and the adder run on them.
+     - logic bench cases with touching and overlapping pin phases. The whole-converter run with overlapping
+       pin phases on transistors is not built yet and is listed in signoff/pending.
+   * - R9
+     - A 40 ns reset ending 10 ns before phi2 fell restarted the counter at P0, so the first sample had 50 ns
+       of tracking and was 10 LSB off, yet marked valid.
+     - minor
+     - Reset sets the counter to P11, rst_n is released through two flip-flops on phi2's fall, and drdy stays
+       low until a whole conversion has followed the release.
+     - logic bench cases with reset pulses ending at several points of a conversion.
+   * - R10
+     - The gain figure measured the reference step of one cycle, (e - a)/2, while the cycle's gain error is
+       e/2 - a - h. At 74 dB the two differ by 0.046 %, so a code reading -0.042 % could really be at -0.088 %.
+     - major
+     - dG is taken from the residue after two cycles, between the decision pairs (0, +1) and (+1, -1), and
+       the mirrored pair at the lower break point. That step equals 2 Vref dG.
+     - trim bench (both break points, all 32 codes). The model's separate cycle and reference gains are not
+       built yet.
+   * - R11
+     - Enables for phi1 switches changed after phi2 fell, leaving only the non-overlap gap for a routed path.
+       An 8 ns path at the slow corner would tie Ch's plate to vcmi for 2 ns into P1.
+     - major
+     - phi1 enables change when phi2 rises and phi2 enables when phi1 rises, leaving about 300 ns.
+     - logic bench check that hold and shift_h never move while phi1 is high, nor amp while phi2 is high.
+       The flow's output constraints are not built yet.
+   * - R12
+     - A trim ramp of ±10 mV about 125 mV misses the first-cycle break of a chip whose latch thresholds sit
+       at ±150 mV, and sees only later breaks 16 times smaller.
+     - major
+     - The procedure must locate each break by sweeping 125 ± 65 mV on both sides at codes 0 and 31, centre
+       the fine ramp there and fail if none is found. trimtest repeats with thresholds moved by ±60 mV.
+     - Not built yet. Listed in signoff/pending with the trim procedure.
+   * - R13
+     - Settling measured at the OTA output can pass while the residue stored on Ch is three times worse,
+       because Ch reaches the output and vcmi through two switches.
+     - major
+     - The settle bench measures the differential voltage stored across Ch when its top-plate switch opens,
+       with the converter's own switches and phase generator.
+     - settle bench.
+   * - R14
+     - From phi2 of P10 to the end of P0, Ch is away on the input, so the OTA's load falls from about 2.8 pF
+       to 0.8 pF and a common-mode loop that just met 45 degrees could ring.
+     - major
+     - Cs and Cf stay on the OTA outputs through the reset periods (about 2 pF a side), and the loop bench
+       reports the reset state as well.
+     - loop bench figures pm_reset_deg and pm_cmfb_reset_deg.

@@ -1,0 +1,108 @@
+* shortcycle-adc macro: residue stage, switches, latches, bias, phases and the logic
+
+.include phase_gen.spice
+.include switch_drive.spice
+.include residue_core.spice
+
+.subckt adc_analog vinp vinn vrefp vcm vrefn ibias phi1 phi2 trim4 trim3 trim2 trim1 trim0
++ hold amp qh qhb ql qlb outp outn vcmi p1 p1b p2 p2b strobe vdd vss
+
+* phases and bias
+xphase phi1 phi2 p1e p1eb p1 p1b p2e p2eb p2 p2b strobe vdd vss phase_gen
+xbias ibias vbn vbnc vbp vbpc vcmi vdd vss bias_mirror
+
+* residue stage
+xcore gp gn outp outn xp xn sbp sbn hp hn bp bn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b
++ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd vss residue_core
+
+* static trim drivers
+xtr0 tb0 trim0 vdd vss sg13g2_inv_1
+xtr1 tb1 trim1 vdd vss sg13g2_inv_1
+xtr2 tb2 trim2 vdd vss sg13g2_inv_1
+xtr3 tb3 trim3 vdd vss sg13g2_inv_1
+xtr4 tb4 trim4 vdd vss sg13g2_inv_1
+xtt0 t0 tb0 vdd vss sg13g2_inv_1
+xtt1 t1 tb1 vdd vss sg13g2_inv_1
+xtt2 t2 tb2 vdd vss sg13g2_inv_1
+xtt3 t3 tb3 vdd vss sg13g2_inv_1
+xtt4 t4 tb4 vdd vss sg13g2_inv_1
+
+* switches, one pair of sides each
+* L = 0.4 um throughout: at ss_cold a 0.13 um NMOS is near cut-off at vcm, and the longer channel has the lower threshold
+xsinp vinp bp c_in c_inb vdd vss tgate wn=8u wp=8u l=0.4u
+xsinn vinn bn c_in c_inb vdd vss tgate wn=8u wp=8u l=0.4u
+xshvp hp vcmi c_hvcm c_hvcmb vdd vss tgate wn=8u wp=8u l=0.4u
+xshvn hn vcmi c_hvcm c_hvcmb vdd vss tgate wn=8u wp=8u l=0.4u
+xshgp hp gp c_hg c_hgb vdd vss tgate wn=4u wp=4u l=0.4u
+xshgn hn gn c_hg c_hgb vdd vss tgate wn=4u wp=4u l=0.4u
+xsbop bp outp c_bout c_boutb vdd vss tgate wn=8u wp=8u l=0.4u
+xsbon bn outn c_bout c_boutb vdd vss tgate wn=8u wp=8u l=0.4u
+xsrsp gp outp c_in c_inb vdd vss tgate wn=2.5u wp=2.5u l=0.4u
+xsrsn gn outn c_in c_inb vdd vss tgate wn=2.5u wp=2.5u l=0.4u
+xsxvp xp vcmi c_xvcm c_xvcmb vdd vss tgate wn=4u wp=4u l=0.4u
+xsxvn xn vcmi c_xvcm c_xvcmb vdd vss tgate wn=4u wp=4u l=0.4u
+xsxgp xp gp c_xg c_xgb vdd vss tgate wn=4u wp=4u l=0.4u
+xsxgn xn gn c_xg c_xgb vdd vss tgate wn=4u wp=4u l=0.4u
+xssop sbp outp c_sout c_soutb vdd vss tgate wn=4u wp=4u l=0.4u
+xsson sbn outn c_sout c_soutb vdd vss tgate wn=4u wp=4u l=0.4u
+xsrpp sbp vrefp c_refp c_refpb vdd vss tgate wn=4u wp=8u l=0.4u
+xsrpn sbn vrefn c_refp c_refpb vdd vss tgate wn=4u wp=8u l=0.4u
+xsrnp sbp vrefn c_refn c_refnb vdd vss tgate wn=4u wp=8u l=0.4u
+xsrnn sbn vrefp c_refn c_refnb vdd vss tgate wn=4u wp=8u l=0.4u
+xsrmp sbp vcm c_refm c_refmb vdd vss tgate wn=4u wp=4u l=0.4u
+xsrmn sbn vcm c_refm c_refmb vdd vss tgate wn=4u wp=4u l=0.4u
+
+* switch controls
+xdrive p1e p1 p2e p2 hold amp qh qhb ql qlb
++ c_in c_inb c_hvcm c_hvcmb c_hg c_hgb c_bout c_boutb c_xvcm c_xvcmb c_xg c_xgb c_sout c_soutb
++ c_refp c_refpb c_refn c_refnb c_refm c_refmb vdd vss switch_drive
+
+* estimated wire loads
+cw_gp gp vss 10f
+cw_gn gn vss 10f
+cw_xp xp vss 20f
+cw_xn xn vss 20f
+cw_hp hp vss 20f
+cw_hn hn vss 20f
+cw_bp bp vss 20f
+cw_bn bn vss 20f
+cw_sbp sbp vss 20f
+cw_sbn sbn vss 20f
+cw_outp outp vss 40f
+cw_outn outn vss 40f
+cw_vcmi vcmi vss 50f
+.ends adc_analog
+
+.subckt shortcycle_adc vinp vinn vrefp vcm vrefn ibias phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdd vss
+xanalog vinp vinn vrefp vcm vrefn ibias phi1 phi2 trim4 trim3 trim2 trim1 trim0
++ hold amp qh qhb ql qlb outp outn vcmi p1 p1b p2 p2b strobe vdd vss adc_analog
+
+* latches H (+Vref/4) and L (-Vref/4)
+xlath outp outn vcm vcmi vrefn vrefp shift_h p1 p1b p2 p2b strobe qh qhb vdd vss latch_sa
+xlatl outp outn vcm vcmi vrefp vrefn vdd p1 p1b p2 p2b strobe ql qlb vdd vss latch_sa
+
+* logic in Icarus through d_cosim; the model card shortcycle_logic comes with the testbench
+abridge_in [p1 p2 rst_n qh ql] [d_p1 d_p2 d_rst_n d_qh d_ql] to_digital
+acosim [d_p1 d_p2 d_rst_n d_qh d_ql] [d_hold d_amp d_shift d_drdy d_dout9 d_dout8 d_dout7 d_dout6 d_dout5
++ d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] shortcycle_logic
+abridge_out [d_hold d_amp d_shift d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy]
++ [l_hold l_amp l_shift l_dout9 l_dout8 l_dout7 l_dout6 l_dout5 l_dout4 l_dout3 l_dout2 l_dout1 l_dout0 l_drdy] to_analog
+
+* kit buffers after the logic
+xbhold hold l_hold vdd vss sg13g2_buf_1
+xbamp amp l_amp vdd vss sg13g2_buf_1
+xbshift shift_h l_shift vdd vss sg13g2_buf_1
+xbd9 dout9 l_dout9 vdd vss sg13g2_buf_1
+xbd8 dout8 l_dout8 vdd vss sg13g2_buf_1
+xbd7 dout7 l_dout7 vdd vss sg13g2_buf_1
+xbd6 dout6 l_dout6 vdd vss sg13g2_buf_1
+xbd5 dout5 l_dout5 vdd vss sg13g2_buf_1
+xbd4 dout4 l_dout4 vdd vss sg13g2_buf_1
+xbd3 dout3 l_dout3 vdd vss sg13g2_buf_1
+xbd2 dout2 l_dout2 vdd vss sg13g2_buf_1
+xbd1 dout1 l_dout1 vdd vss sg13g2_buf_1
+xbd0 dout0 l_dout0 vdd vss sg13g2_buf_1
+xbrdy drdy l_drdy vdd vss sg13g2_buf_1
+
+.ends shortcycle_adc

@@ -1,0 +1,31 @@
+from pathlib import Path
+
+import converter_deck
+import stage_deck
+
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+
+
+def test_committed_settle_deck_is_generated():
+    assert (BENCHES / "settle.sp").read_text() == stage_deck.settle_deck()
+
+
+def test_samples_are_one_conversion_apart():
+    assert converter_deck.sample_time(1) - converter_deck.sample_time(0) == pytest_approx(12 * 666.7e-9)
+
+
+def pytest_approx(value):
+    import pytest
+
+    return pytest.approx(value, rel=1e-9)
+
+
+def test_pwl_levels_and_edges():
+    text = stage_deck._pwl([(1e-6, 1), (2e-6, 0)], 0)
+    assert text == "pwl(0 {0} 1e-06 {0} 1.001e-06 {vdd} 2e-06 {vdd} 2.001e-06 {0})"
+
+
+def test_decisions_set_latch_levels():
+    lines = "\n".join(stage_deck.path("t", 0.0, [+1, -1]))
+    assert "vqht" in lines and "vqlt" in lines
+    assert stage_deck.DECISIONS[+1] == (1, 1) and stage_deck.DECISIONS[-1] == (0, 0)

@@ -1,0 +1,80 @@
+"""The whole-converter testbench: DC inputs, one after another, at one trim code."""
+
+PERIOD = 666.7e-9
+PERIODS = 12
+CONVERSION = PERIODS * PERIOD
+# the sequencer leaves reset in P11, so the first sample is taken at the end of phi2 of this period
+FIRST_SAMPLE_PERIOD = 3
+SAMPLE_IN_PERIOD = 661.6e-9
+
+
+def sample_time(index):
+    return (FIRST_SAMPLE_PERIOD + index * PERIODS) * PERIOD + SAMPLE_IN_PERIOD
+
+
+def body(inputs, trim, logic_model, include):
+    """Deck text after the title: the macro, its bench sources, the run and the printed bit voltages."""
+    # whole conversions at reltol 1e-3: the codes need about 0.1 LSB, and 1e-4 costs 1.6 times the CPU
+    lines = [".option reltol=1e-3",
+             f".include {include}",
+             f".model shortcycle_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_model}\"]",
+             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
+             ".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
+             "",
+             "* supplies and references; the bias current has a supply of its own, so it is not counted",
+             "vdd vdd 0 {vdd}",
+             "vcm vcm 0 {vdd/2}",
+             "vrefp vrefp 0 {vdd/2+0.25}",
+             "vrefn vrefn 0 {vdd/2-0.25}",
+             "vbsrc bsrc 0 {vdd}",
+             "* half supply, the threshold for reading logic outputs",
+             "vhalf half 0 {vdd/2}",
+             "ibias bsrc ibias 10u",
+             "",
+             "* pin clock and reset through 100 Ohm, 1 ns edges",
+             f"vphi1 phi1s 0 pulse(0 {{vdd}} 0 1n 1n 322.3n {PERIOD})",
+             f"vphi2 phi2s 0 pulse(0 {{vdd}} 328.3n 1n 1n 332.3n {PERIOD})",
+             "rphi1 phi1s phi1 100",
+             "rphi2 phi2s phi2 100",
+             "vrst rsts 0 pwl(0 0 100n 0 101n {vdd})",
+             "rrst rsts rst_n 100",
+             ""]
+    points_p, points_n = [], []
+    for index, vin in enumerate(inputs):
+        start = 0 if index == 0 else sample_time(index - 1) + 100e-9
+        for time in ([0] if index == 0 else [start, start + 1e-9]):
+            value = vin if time != start or index == 0 else inputs[index - 1]
+            points_p.append(f"{time:.7g} {{vdd/2{value / 2:+.6g}}}")
+            points_n.append(f"{time:.7g} {{vdd/2{-value / 2:+.6g}}}")
+    lines += ["* differential input through 1 kOhm each side",
+              "vinps inps 0 pwl(" + " ".join(points_p) + ")",
+              "vinns inns 0 pwl(" + " ".join(points_n) + ")",
+              "rinp inps vinp 1k",
+              "rinn inns vinn 1k",
+              ""]
+    bits = [(trim >> bit) & 1 for bit in range(5)]
+    lines += ["* trim code " + str(trim)]
+    lines += [f"vtrim{bit} trim{bit} 0 {{{'vdd' if value else '0'}}}" for bit, value in enumerate(bits)]
+    lines += ["",
+              "xadc vinp vinn vrefp vcm vrefn ibias phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0",
+              "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdd 0 shortcycle_adc",
+              "* code outputs each drive a gate",
+              *[f"xload{bit} nload{bit} dout{bit} vdd 0 sg13g2_inv_1" for bit in range(10)],
+              "xloadr nloadr drdy vdd 0 sg13g2_inv_1",
+              ""]
+    stop = sample_time(len(inputs) - 1) + CONVERSION
+    first, last = sample_time(0), sample_time(0) + len(inputs) * CONVERSION
+    lines += [".control",
+              "save v(drdy) v(half) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vdd)",
+              f"tran 5n {stop:.5g} uic",
+              f"meas tran iavg avg i(vdd) from={first:.5g} to={last:.5g}",
+              "let supply_current_ua = -1e6*iavg",
+              "print supply_current_ua"]
+    for index in range(len(inputs)):
+        lines.append(f"meas tran tready{index + 1} when v(drdy)=v(half) rise={index + 1}")
+        lines.append(f"let tread = tready{index + 1} + 150n")
+        for bit in range(10):
+            lines.append(f"meas tran bit{index + 1}_{bit} find v(dout{bit}) at=$&tread")
+    lines += [".endc"]
+    return "\n".join(lines) + "\n"
+

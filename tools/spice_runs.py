@@ -1,0 +1,60 @@
+"""ngspice runs for command benches: decks written beside the sign-off tool's header and cell netlist."""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from adc_codes import MeasurementError
+
+FATAL = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"could not find a valid modelname|unable to open")
+
+
+class Setting:
+    """What signoff hands a command bench, from the environment."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+        except KeyError as missing:
+            raise MeasurementError(f"{missing} is not set: run this through signoff") from None
+        self.root = Path(__file__).resolve().parent.parent
+
+    def deck(self, name, body):
+        """Write a deck that reads the corner's header and the cells, and return its path."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        return path
+
+    def logic_model(self):
+        """ngspice lowers the case of sim_args paths, so the Icarus image is linked here under a plain name."""
+        image = self.root / "build" / "cosim" / "shortcycle_cosim.vvp"
+        if not image.exists():
+            raise MeasurementError(f"{image} is missing: run make cosim")
+        link = self.folder / "logic.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(image)
+        return "./logic.vvp"
+
+
+def run(decks, workers=4):
+    """Run the decks, at most `workers` at a time, and return their logs in order. Any failed run raises."""
+
+    def one(deck):
+        log = deck.with_suffix(".log")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode != 0 or FATAL.search(text):
+            bad = FATAL.search(text)
+            raise MeasurementError(f"ngspice failed on {deck.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}")
+        return text
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, decks))
