@@ -22,7 +22,16 @@ include mk/logic.mk
 PYTHON ?= python3
 CONFIG := signoff/shortcycle.toml
 
-.PHONY: build typ test unit signoff clean
+.PHONY: setup build typ test unit signoff clean
+
+# packages from Debian and PyPI; the EDA tools and the kit come with the machine image
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync python3 python3-pip >/dev/null
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	@for tool in ngspice xschem iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 build: netlist cosim
 
 # one bench at one corner, e.g. make sim BENCH=settle CORNER=ss_cold

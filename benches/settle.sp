@@ -14,9 +14,9 @@ vtrim1 trim1 0 {0}
 vtrim2 trim2 0 {0}
 vtrim3 trim3 0 {0}
 vtrim4 trim4 0 {vdd}
-vphi1long phi1longs 0 pwl(0 0 1e-09 {vdd} 3.233e-07 {vdd} 3.243e-07 0 6.667e-07 0 6.677e-07 {vdd} 9.9e-07 {vdd} 9.91e-07 0 1.3334e-06 0 1.3344e-06 {vdd} 1.6567e-06 {vdd} 1.6577e-06 0 4.0001e-06 0 4.0011e-06 {vdd} 4.3234e-06 {vdd} 4.3244e-06 0 4.6668e-06 0 4.6678e-06 {vdd} 4.9901e-06 {vdd} 4.9911e-06 0)
+vphi1long phi1longs 0 pwl(0 0 1e-09 {vdd} 3.233e-07 {vdd} 3.243e-07 0 6.667e-07 0 6.677e-07 {vdd} 9.9e-07 {vdd} 9.91e-07 0 1.3334e-06 0 1.3344e-06 {vdd} 1.6567e-06 {vdd} 1.6577e-06 0 3.0001e-06 0 3.0011e-06 {vdd} 3.3234e-06 {vdd} 3.3244e-06 0 3.6668e-06 0 3.6678e-06 {vdd} 3.9901e-06 {vdd} 3.9911e-06 0)
 rphi1long phi1longs phi1long 100
-vphi2long phi2longs 0 pwl(3.283e-07 0 3.293e-07 {vdd} 6.616e-07 {vdd} 6.626e-07 0 9.95e-07 0 9.96e-07 {vdd} 1.3283e-06 {vdd} 1.3293e-06 0 1.6617e-06 0 1.6627e-06 {vdd} 3.995e-06 {vdd} 3.996e-06 0 4.3284e-06 0 4.3294e-06 {vdd} 4.6617e-06 {vdd} 4.6627e-06 0 4.9951e-06 0 4.9961e-06 {vdd} 5.3284e-06 {vdd} 5.3294e-06 0)
+vphi2long phi2longs 0 pwl(3.283e-07 0 3.293e-07 {vdd} 6.616e-07 {vdd} 6.626e-07 0 9.95e-07 0 9.96e-07 {vdd} 1.3283e-06 {vdd} 1.3293e-06 0 1.6617e-06 0 1.6627e-06 {vdd} 2.995e-06 {vdd} 2.996e-06 0 3.3284e-06 0 3.3294e-06 {vdd} 3.6617e-06 {vdd} 3.6627e-06 0 3.9951e-06 0 3.9961e-06 {vdd} 4.3284e-06 {vdd} 4.3294e-06 0)
 rphi2long phi2longs phi2long 100
 * path sp: input 0.0 V, decisions [1]
 vinspp inspps 0 {vdd/2+0}
@@ -79,7 +79,7 @@ rinlpp inlpps inlpp 1k
 rinlpn inlpns inlpn 1k
 ibiaslp bsrc ibiaslp 10u
 vholdlp holdlps 0 pwl(0 {0} 1.095e-06 {0} 1.096e-06 {vdd})
-vamplp amplps 0 pwl(0 {0} 1.4334e-06 {0} 1.4344e-06 {vdd} 4.1001e-06 {vdd} 4.1011e-06 {0})
+vamplp amplps 0 pwl(0 {0} 1.4334e-06 {0} 1.4344e-06 {vdd} 3.1001e-06 {vdd} 3.1011e-06 {0})
 xbhlp holdlp holdlps vdd 0 sg13g2_buf_1
 xbalp amplp amplps vdd 0 sg13g2_buf_1
 vqhlp qhlps 0 pwl(0 {0} 1.4834e-06 {0} 1.4844e-06 {vdd})
@@ -106,7 +106,7 @@ rinlnp inlnps inlnp 1k
 rinlnn inlnns inlnn 1k
 ibiasln bsrc ibiasln 10u
 vholdln holdlns 0 pwl(0 {0} 1.095e-06 {0} 1.096e-06 {vdd})
-vampln amplns 0 pwl(0 {0} 1.4334e-06 {0} 1.4344e-06 {vdd} 4.1001e-06 {vdd} 4.1011e-06 {0})
+vampln amplns 0 pwl(0 {0} 1.4334e-06 {0} 1.4344e-06 {vdd} 3.1001e-06 {vdd} 3.1011e-06 {0})
 xbhln holdln holdlns vdd 0 sg13g2_buf_1
 xbaln ampln amplns vdd 0 sg13g2_buf_1
 vqhln qhlns 0 pwl(0 {0})
@@ -236,15 +236,23 @@ xlllkbu lllkbu llqkbu vdd 0 sg13g2_inv_1
 xllmkbu llmkbu llqbkbu vdd 0 sg13g2_inv_1
 .control
 save v(xsp.bp) v(xsp.hp) v(xsp.bn) v(xsp.hn) v(xsn.bp) v(xsn.hp) v(xsn.bn) v(xsn.hn) v(xlp.bp) v(xlp.hp) v(xlp.bn) v(xlp.hn) v(xln.bp) v(xln.hp) v(xln.bn) v(xln.hn) v(xkas.bp) v(xkas.hp) v(xkas.bn) v(xkas.hn) v(xkau.bp) v(xkau.hp) v(xkau.bn) v(xkau.hn) v(xkbs.bp) v(xkbs.hp) v(xkbs.bn) v(xkbs.hn) v(xkbu.bp) v(xkbu.hp) v(xkbu.bn) v(xkbu.hn)
-tran 1n 4.2701e-06 uic
-meas tran r_sp find (v(xsp.bp)-v(xsp.hp))-(v(xsp.bn)-v(xsp.hn)) at=2.2501e-06
-meas tran r_sn find (v(xsn.bp)-v(xsn.hp))-(v(xsn.bn)-v(xsn.hn)) at=2.2501e-06
-meas tran r_lp find (v(xlp.bp)-v(xlp.hp))-(v(xlp.bn)-v(xlp.hn)) at=4.2501e-06
-meas tran r_ln find (v(xln.bp)-v(xln.hp))-(v(xln.bn)-v(xln.hn)) at=4.2501e-06
-meas tran r_kas find (v(xkas.bp)-v(xkas.hp))-(v(xkas.bn)-v(xkas.hn)) at=2.2501e-06
-meas tran r_kau find (v(xkau.bp)-v(xkau.hp))-(v(xkau.bn)-v(xkau.hn)) at=2.2501e-06
-meas tran r_kbs find (v(xkbs.bp)-v(xkbs.hp))-(v(xkbs.bn)-v(xkbs.hn)) at=2.2501e-06
-meas tran r_kbu find (v(xkbu.bp)-v(xkbu.hp))-(v(xkbu.bn)-v(xkbu.hn)) at=2.2501e-06
+tran 5n 3.2701e-06 uic
+let stored_sp = (v(xsp.bp)-v(xsp.hp))-(v(xsp.bn)-v(xsp.hn))
+meas tran r_sp find stored_sp at=2.2501e-06
+let stored_sn = (v(xsn.bp)-v(xsn.hp))-(v(xsn.bn)-v(xsn.hn))
+meas tran r_sn find stored_sn at=2.2501e-06
+let stored_lp = (v(xlp.bp)-v(xlp.hp))-(v(xlp.bn)-v(xlp.hn))
+meas tran r_lp find stored_lp at=3.2501e-06
+let stored_ln = (v(xln.bp)-v(xln.hp))-(v(xln.bn)-v(xln.hn))
+meas tran r_ln find stored_ln at=3.2501e-06
+let stored_kas = (v(xkas.bp)-v(xkas.hp))-(v(xkas.bn)-v(xkas.hn))
+meas tran r_kas find stored_kas at=2.2501e-06
+let stored_kau = (v(xkau.bp)-v(xkau.hp))-(v(xkau.bn)-v(xkau.hn))
+meas tran r_kau find stored_kau at=2.2501e-06
+let stored_kbs = (v(xkbs.bp)-v(xkbs.hp))-(v(xkbs.bn)-v(xkbs.hn))
+meas tran r_kbs find stored_kbs at=2.2501e-06
+let stored_kbu = (v(xkbu.bp)-v(xkbu.hp))-(v(xkbu.bn)-v(xkbu.hn))
+meas tran r_kbu find stored_kbu at=2.2501e-06
 let error_p = 1000*abs(r_sp - r_lp)
 let error_n = 1000*abs(r_sn - r_ln)
 let error_mv = error_p

@@ -18,7 +18,7 @@ def main():
     code = parser.parse_args().code
     setting = spice_runs.Setting()
     if code is None:
-        upper, lower = trim_table.table(setting)
+        upper, lower, _ = trim_table.table(setting)
         code = adc_codes.best_code({key: max(upper[key], lower[key], key=abs) for key in upper})
         # until the tester procedure exists, the code comes from the stage's dG table
         print(f"trim code {code} taken from the stage's dG table, not from the trim procedure")

@@ -12,6 +12,9 @@ FATAL = re.compile(r"(?mi)^\s*(error\b|fatal\b)|timestep too small|simulation\(s
                    r"could not find a valid modelname|unable to open")
 
 
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
 class Setting:
     """What signoff hands a command bench, from the environment."""
 
@@ -29,7 +32,8 @@ class Setting:
     def deck(self, name, body):
         """Write a deck that reads the corner's header and the cells, and return its path."""
         path = self.folder / f"{name}.sp"
-        path.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        path.write_text(f"* {name} at {self.corner}\n.include {self.header}\n.include {self.netlist}\n"
+                        f".include {STANDARD_CELLS}\n{body}\n.end\n")
         return path
 
     def logic_model(self):

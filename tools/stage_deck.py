@@ -118,11 +118,11 @@ def residue_expression(name):
 
 
 SETTLE_TITLE = "* settle: residue stored on Ch after a full-scale amplify step, and latch kickback (written by tools/stage_deck.py)"
-STRETCH = 2e-6
+STRETCH = 1e-6
 
 
 def settle_deck():
-    """Vin = 0 with d = +1 and -1 steps the output by Vref in each direction; the same paths with a 2 us
+    """Vin = 0 with d = +1 and -1 steps the output by Vref in each direction; the same paths with a 1 us
     longer amplify phase give the final values. Two more pairs put the hold output 5 mV either side of
     latch H's threshold, with the latches strobed and not strobed."""
     lines = [SETTLE_TITLE] + common("../spice/shortcycle_adc.spice", 16) + clock("long", FIRST_CYCLE + 3, STRETCH)
@@ -134,10 +134,10 @@ def settle_deck():
     read, late = read_time(1), read_time(1) + STRETCH
     names = ["sp", "sn", "lp", "ln"] + [name + end for name in kicks for end in "su"]
     saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in names)
-    lines += [".control", f"save {saves}", f"tran 1n {late + 20e-9:.7g} uic"]
+    lines += [".control", f"save {saves}", f"tran 5n {late + 20e-9:.7g} uic"]
     for name in names:
         at = late if name in ("lp", "ln") else read
-        lines.append(f"meas tran r_{name} find {residue_expression(name)[0]} at={at:.7g}")
+        lines += [f"let stored_{name} = {residue_expression(name)[0]}", f"meas tran r_{name} find stored_{name} at={at:.7g}"]
     lines += ["let error_p = 1000*abs(r_sp - r_lp)", "let error_n = 1000*abs(r_sn - r_ln)",
               "let error_mv = error_p", "if error_n > error_p", "  let error_mv = error_n", "end",
               "let kick_a = 1000*abs(r_kas - r_kau)", "let kick_b = 1000*abs(r_kbs - r_kbu)",
