@@ -13,9 +13,11 @@ vrefp vrefp 0 {vcm+0.25}
 vrefn vrefn 0 {vcm-0.25}
 vshift shift 0 {vdd}
 
-* Latch input bias. The bias mirror's output is stood in for by 0.5 V through 10 kOhm.
+* Latch input bias. The bias mirror's output is stood in for by 0.5 V through 10 kOhm, with the
+* mirror's own 2 pF decoupling MIM; without it two mismatch samples stopped on a stiff vbl node.
 vbl vblsrc 0 0.5
 rbl vblsrc vbl 10k
+xcbl vbl 0 cap_cmim w=36u l=36u
 
 * Pin clocks. The run starts in phi2, so that the operating point has the
 * gates and plates on their reset levels rather than floating.

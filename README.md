@@ -21,11 +21,45 @@ trim array on the feedback capacitor sets at test.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run named beside it. Limits are
-the specification's. Rows that are not met, and every part that is not built yet, are listed in
-`signoff/pending`.
+Limits are the specification's. Rows that are not met, and every part that is not built yet, are listed
+in `signoff/pending`.
 
-RESULTS_TABLE
+The figures are from the per-bench runs of commit 7075296 (`signoff sim` of each bench at each corner,
+schematic netlists, 2026-12-23), and the CI run of the landing repeats them. No block is drawn yet, so every
+figure is from the schematic; there is no extracted layout and no model yet.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settling (settle.error_mv) | ≤ 0.25 mV | 0.096 | 0.880 (miss) | 1.024 (miss) | 0.020 |
+| phase_margin (loop.pm_amplify_deg) | ≥ 60° | 89.3 | 101.1 | 98.3 | 84.3 |
+| hold_phase_margin (loop.pm_hold_deg) | ≥ 60° | 85.3 | 66.5 | 88.2 | 79.3 |
+| cmfb_phase_margin (loop.pm_cmfb_deg) | ≥ 45° | 90.9 | 92.9 | 91.6 | 90.1 |
+| startup (startup.cm_error_mv) | ≤ 20 mV | 17.0 | 6.9 | 16.8 | 17.2 |
+| gain_error_trimmed | ≤ 0.06 % | not built (no trim procedure) | | | |
+| threshold_error, 30 samples | ≤ 60 mV | | THRESHOLD | | |
+| convert_typical (typ.error_lsb, code 16) | ≤ 2 LSB | 1 | | | |
+| convert (convert.error_lsb) | ≤ 2 LSB | 1 (code 16) | 5 (code 5, miss) | 5 (code 4, miss) | 2 (code 11) |
+| model_agreement | ≤ 1 LSB | not built (no model) | | | |
+| supply_current (typ.supply_current_ua) | ≤ 320 uA | 167.1 | | | |
+| dnl, missing_codes, sndr (stretch) | | not built (no model) | | | |
+| logic_bench, reset_unknowns | 0, 0 | 0, 0 | | | |
+| trim_recovery, trim_truncated | | not built | | | |
+| flow rows | | not built | | | |
+
+Rows of our own, from the design review:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| reset_phase_margin (loop.pm_reset_deg) | ≥ 60° | 86.3 | 63.3 | 86.6 | 79.1 |
+| cmfb_reset_phase_margin | ≥ 45° | 91.7 | 95.0 | 92.0 | 90.7 |
+| latch_kickback (settle.kick_mv) | ≤ 0.1 mV | 0.0005 | 0.0004 | 0.0004 | 0.0001 |
+| trim_largest_step (trim.largest_step_pct) | ≤ 0.085 % | 0.068 | 0.062 | 0.062 | 0.068 |
+
+Other figures of the same runs: OTA DC gain at ±0.37 V differential output of 83.3, 83.4, 78.4 and
+82.8 dB, and at ±0.5 V of 82.3, 82.1, 70.0 and 81.9 dB (tt, ss_cold, ss_hot, ff_hot). The best trim code
+of the stage's dG table leaves |dG| of 0.018 % (tt, code 16), 0.0002 % (ss_cold, code 5), 0.008 %
+(ss_hot, code 4) and 0.033 % (ff_hot, code 11). At trim code 16 the eight DC inputs at tt read 31, 380,
+387, 474, 574, 636, 643 and 987 against the ideal 30, 380, 387, 474, 574, 636, 643 and 988.
 
 ## Sign-off
 
@@ -60,8 +94,54 @@ calls the same two targets.
 
 ## Verification
 
-VERIFICATION
+Benches are plain ngspice decks where they can be, and command benches (Python in `tools/`) where a
+figure needs several simulations. Each prints its figures as `name = value`, and `signoff` judges them.
+
+| bench | kind | rows | content |
+|---|---|---|---|
+| settle | deck | settling, latch_kickback | stage with the converter's switches and phases, vin = 0 with d = +1 and -1 (a Vref step each way), residue stored across Ch against the same path with a 1 us longer amplify phase; latches strobed and unstrobed at 125 ± 5 mV |
+| loop | deck | phase_margin, hold_phase_margin, cmfb_phase_margin, own reset rows | loop gain broken at the OTA output (differential and common mode) in amplify, hold and reset, and DC gain against output level |
+| startup | deck | startup | 10 us supply ramp from zero charge, clocked, output common mode 20 us later |
+| threshold | deck | threshold_error | both latches with their coupling networks and the phase generator, bisection on a held input, 30 fixed-seed samples at ss_cold |
+| trim | command | gain_error_trimmed (pending), trim_largest_step | dG of all 32 codes at both break points from the two-cycle residue step, see below |
+| typ | command | convert_typical, supply_current | whole converter with the logic in Icarus, eight DC inputs at code 16, four processes of two inputs |
+| convert | command | convert, model_agreement (pending) | trim table as above, then the eight inputs at the best code |
+| logic | command | logic_bench, reset_unknowns | self-checking Icarus testbench with a behavioural stage |
+
+The trim bench does not simulate all 32 codes as transients, which would cost about two CPU-hours a
+corner. It measures the capacitance of the trim network for every code in one AC session on capnet with
+its switches, runs the stage's two-cycle transient at codes 0, 16 and 31, and takes the stage's own loss
+straight between codes 0 and 31. Code 16 is printed against that fit (`anchor_fit_error_pct`, 0.014 % to
+0.020 % in the runs above). Until the tester's trim procedure exists, the convert bench takes the code with
+the smallest |dG| from this table and says so in its log.
+
+The whole-converter decks run at reltol 1e-3 with a 5 ns step limit, the stage decks at reltol 1e-4. CPU
+time of each bench at ss_cold in the per-bench runs (user seconds, all processes of the bench):
+
+| bench | CPU at ss_cold | wall |
+|---|---|---|
+| convert (trim table and eight inputs) | 2925 s | 1443 s |
+| trim | 1059 s | 534 s |
+| settle | 874 s | 915 s |
+| startup | 160 s | 198 s |
+| loop | 31 s | 33 s |
+| threshold, one sample | THRSAMPLE | |
+| typ (tt) | 1807 s | 464 s |
+
+Each whole-converter deck (two inputs) takes about 7.6 CPU-minutes, under the 10 minutes that would call
+for a further split. The settle deck takes 14.6 CPU-minutes at ss_cold in one process. The whole
+`signoff run` took WALLTIME on 8 cores, against the 30 minutes that CI aims at.
 
 ## Known deviations
 
-DEVIATIONS
+- The trim code of the convert bench comes from the stage's dG table, not from the tester's trim
+  procedure, which is not built yet.
+- dG between codes 0, 16 and 31 follows the trim network's measured capacitance rather than a transient of
+  each code (see Verification).
+- The latches' input-plate switches are 0.3 um / 0.3 um at L = 0.13 um and exceed the 5 kOhm allowed for
+  signal switches at ss_cold, because a switch that meets it injects enough charge to move the gates by
+  54 mV. This is on the pending list.
+- The bridges between ngspice and the logic in Icarus switch at vdd/2 with no band between thresholds, so
+  that a phase edge is one logic edge (see the design notes).
+- pytest comes from PyPI, and the EDA tools (ngspice 45, xschem, Icarus 13, Yosys, signoff) and the kit come
+  with the machine image.
