@@ -153,3 +153,11 @@ the amplify configuration alone settled in 191 ns. The shared vcmi node, the boo
 their lowest current and the CMFB are the candidates still to be checked on the stage's waveforms, so the
 row stays on the pending list. The same slow loss is the likely source of the 0.7 % cycle-gain shortfall
 at the slow corners.
+
+Threshold bench stopped on the latch bias node
+----------------------------------------------
+
+In the first 30-sample threshold run at ss_cold, samples 5 and 18 stopped with a timestep too small at the
+latch bias node vbl, which the bench fed from 0.5 V through 10 kOhm with nothing else on it. In the
+converter that node is vcmi, decoupled by the bias mirror's 2 pF MIM. The bench now carries the same
+capacitor, and all 30 samples run (worst 34.7 mV against 60 mV).

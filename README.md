@@ -36,7 +36,7 @@ figure is from the schematic; there is no extracted layout and no model yet.
 | cmfb_phase_margin (loop.pm_cmfb_deg) | ≥ 45° | 90.9 | 92.9 | 91.6 | 90.1 |
 | startup (startup.cm_error_mv) | ≤ 20 mV | 17.0 | 6.9 | 16.8 | 17.2 |
 | gain_error_trimmed | ≤ 0.06 % | not built (no trim procedure) | | | |
-| threshold_error, 30 samples | ≤ 60 mV | | THRESHOLD | | |
+| threshold_error, 30 samples | ≤ 60 mV | | 34.7 (worst of 30, run of commit 9037bde) | | |
 | convert_typical (typ.error_lsb, code 16) | ≤ 2 LSB | 1 | | | |
 | convert (convert.error_lsb) | ≤ 2 LSB | 1 (code 16) | 5 (code 5, miss) | 5 (code 4, miss) | 2 (code 11) |
 | model_agreement | ≤ 1 LSB | not built (no model) | | | |
@@ -125,7 +125,7 @@ time of each bench at ss_cold in the per-bench runs (user seconds, all processes
 | settle | 874 s | 915 s |
 | startup | 160 s | 198 s |
 | loop | 31 s | 33 s |
-| threshold, one sample | THRSAMPLE | |
+| threshold, 30 samples | 1728 s | 450 s (8 processes) |
 | typ (tt) | 1807 s | 464 s |
 
 Each whole-converter deck (two inputs) takes about 7.6 CPU-minutes, under the 10 minutes that would call
