@@ -130,7 +130,9 @@ time of each bench at ss_cold in the per-bench runs (user seconds, all processes
 
 Each whole-converter deck (two inputs) takes about 7.6 CPU-minutes, under the 10 minutes that would call
 for a further split. The settle deck takes 14.6 CPU-minutes at ss_cold in one process. The whole
-`signoff run` took WALLTIME on 8 cores, against the 30 minutes that CI aims at.
+CI run on a clean clone with an empty HOME (`.ci/run`, commit 9037bde) took 57 minutes 47 seconds on 8
+cores and 405 CPU-minutes, against the 30 minutes that CI aims at. The convert bench at four corners is the
+largest share.
 
 ## Known deviations
 
