@@ -161,3 +161,12 @@ In the first 30-sample threshold run at ss_cold, samples 5 and 18 stopped with a
 latch bias node vbl, which the bench fed from 0.5 V through 10 kOhm with nothing else on it. In the
 converter that node is vcmi, decoupled by the bias mirror's 2 pF MIM. The bench now carries the same
 capacitor, and all 30 samples run (worst 34.7 mV against 60 mV).
+
+Planted latch fault counted as a crash
+--------------------------------------
+
+The planted fault doubles Csh in the latch, which moves latch H to 200 to 220 mV in the 30-sample
+threshold run at ss_cold. In the CI run on a clean clone, sample 10 of that faulty run stopped with a
+timestep too small at the latch bias node, so the sign-off tool counted it as a crash and not as a catch.
+Looser absolute tolerances in the threshold deck (vntol 10 uV, abstol 1e-10) made six clean samples fail
+the same way, so they were not kept. The fault stays on the pending list until the bench converges there.
