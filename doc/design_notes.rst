@@ -108,6 +108,21 @@ perimeter saved 7 % on a stage deck and 5 % on a conversion, but the loop bench'
 ss_cold then failed every stepping method, so the units stay as drawn. The wake row runs at ss_cold and
 ff_hot only, and the threshold bench's bisection takes seven halvings instead of eight.
 
+The CI run of commit f143349 took 257 CPU-minutes, 39 of them in decks rerun after a timestep too small.
+Its time points per period were counted on a whole-converter deck at ss_cold, 6 us long: about 650 a
+period, of which 550 fall within 40 ns after the two phase edges, where the phase generator, the switch
+drivers and the latches switch one after another; 27 % of the time points were rejected. trtol, maxord 3
+and itl4 up to 100 changed neither the points nor the iterations. A current tolerance of 100 pA took 18 %
+of the iterations away, and 13 % of the CPU of a deck of two whole conversions, with the same codes. A
+chgtol of 1e-12 took two thirds of the time points away but stopped both decks tried, and 1e-13 stopped
+too. The code outputs' kit buffers and the bench's gate load on each were a fifth of the CPU of a
+conversion, though they change no analog node: those outputs now leave the logic straight from its
+bridge, as the logic's own output cells will, and the buffers that feed the switch drivers stay. The
+eight inputs run as two processes of four, which simulates 5 % less than four of two. The startup deck
+runs at reltol 5e-4 (about 280 s a corner against 409 s). The threshold bench stays at the sign-off's
+reltol 1e-4: at 1e-3 eight of its 30 samples stopped with a timestep too small on the ibias node, and the
+others moved by up to 136 mV (sample 25 read 144 mV against 8.2 mV).
+
 Command benches without the kit cells
 -------------------------------------
 
@@ -224,7 +239,21 @@ after a rise of phi1, where the latch resets open, the shift plates step and the
 the short settle paths at tt, the trim anchors at ss_hot (in both trim and convert) and the code-16 check
 at ss_cold. The command benches now rerun such a deck once at reltol 1e-4 with Sparse 1.3 and say so in
 their log. Its twin decks stay at 1e-3, so a settle figure then mixes tolerances: 0.157 mV at tt in that
-run against 0.041 mV in a hand run with every deck at 1e-3. That stands in the pending list.
+run against 0.041 mV in a hand run with every deck at 1e-3.
+
+Hand reruns of the 32 stage decks of the CI run of commit f143349 (settle, trim and the convert bench's
+anchors at four corners; the same netlists) show what the stop is. Each stop falls 12 or 24 ns after a rise
+of phi1, where the phase generator's last delay inverter, fed by the slow ramp of its MIM-loaded stage,
+turns g1 and with it p1e, the strobe and both latches' resets within a nanosecond. Stops at one deck
+reproduce exactly; they move with the tolerances but not monotonically: one settle deck at ss_hot ran at
+1e-3, stopped at 5e-4 and ran at 4e-4 and 3e-4. itl4 from 10 to 100, gmin 1e-10, vntol 100 uV, backward
+Euler and a breakpoint forced 20 ns after each phi1 rise left the stops in place (the breakpoint let one
+trim deck through and not a settle deck). At reltol 5e-4 one of the 32 decks stopped against seven at
+1e-3, for 18 to 22 % more CPU a deck, and a settle set with every deck at 5e-4 gave 0.012 mV at tt where
+the mixed run gave 0.157. The stage decks now run at 5e-4. A command bench whose decks make one figure
+between them (settle, and the trim table in trim and convert) reruns all of them when one stops, at reltol
+3e-4 and then at the sign-off's 1e-4, so a figure never mixes tolerances; decks that each give their own
+codes rerun alone. The startup deck ran at 5e-4 at all four corners with its figures within 60 uV of 1e-4.
 
 Loop bench operating point with the bias start-up leg
 -----------------------------------------------------

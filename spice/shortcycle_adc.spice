@@ -83,22 +83,14 @@ abridge_in [p1 p2 rst_n qh ql] [d_p1 d_p2 d_rst_n d_qh d_ql] to_digital
 acosim [d_p1 d_p2 d_rst_n d_qh d_ql] [d_hold d_amp d_shift d_drdy d_dout9 d_dout8 d_dout7 d_dout6 d_dout5
 + d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] shortcycle_logic
 abridge_out [d_hold d_amp d_shift d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy]
-+ [l_hold l_amp l_shift l_dout9 l_dout8 l_dout7 l_dout6 l_dout5 l_dout4 l_dout3 l_dout2 l_dout1 l_dout0 l_drdy] to_analog
++ [l_hold l_amp l_shift dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy] to_analog
 
-* kit buffers after the logic
+* Kit buffers between the logic and the switch drivers, whose edges the analog part sees. The code outputs
+* and drdy leave the logic straight from its bridge: their output cells belong to the logic's own netlist,
+* and as transistors, each with a gate load in the bench, they took a fifth of the CPU of a conversion
+* while changing no analog node.
 xbhold hold l_hold vdd vss sg13g2_buf_1
 xbamp amp l_amp vdd vss sg13g2_buf_1
 xbshift shift_h l_shift vdd vss sg13g2_buf_1
-xbd9 dout9 l_dout9 vdd vss sg13g2_buf_1
-xbd8 dout8 l_dout8 vdd vss sg13g2_buf_1
-xbd7 dout7 l_dout7 vdd vss sg13g2_buf_1
-xbd6 dout6 l_dout6 vdd vss sg13g2_buf_1
-xbd5 dout5 l_dout5 vdd vss sg13g2_buf_1
-xbd4 dout4 l_dout4 vdd vss sg13g2_buf_1
-xbd3 dout3 l_dout3 vdd vss sg13g2_buf_1
-xbd2 dout2 l_dout2 vdd vss sg13g2_buf_1
-xbd1 dout1 l_dout1 vdd vss sg13g2_buf_1
-xbd0 dout0 l_dout0 vdd vss sg13g2_buf_1
-xbrdy drdy l_drdy vdd vss sg13g2_buf_1
 
 .ends shortcycle_adc

@@ -9,7 +9,9 @@ import converter_deck
 import spice_runs
 import trim_table
 
-GROUP = 2
+# inputs a process: each deck spends 1.66 us in reset and waiting before its first sample, so four decks
+# of two simulate 5 % more than two decks of four
+GROUP = 4
 
 
 def main():

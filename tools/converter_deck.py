@@ -21,8 +21,10 @@ def body(inputs, trim, logic_model, include):
     # Whole conversions at reltol 1e-3: the codes need about 0.1 LSB, and 1e-4 costs 1.6 times the CPU.
     # Trapezoidal integration saved a fifth of that but stopped a deck on the extracted stage at ss_cold with
     # a timestep too small, and so did a chgtol of 1e-13. The KLU solver saved 5 % of the CPU of a deck of two
-    # conversions at ss_cold, with every bit the same.
-    lines = [".option reltol=1e-3 rshunt=1e12 klu",
+    # conversions at ss_cold, with every bit the same. A current tolerance of 100 pA (the default is 1 pA)
+    # took 13 % less CPU on the same deck, with the same codes and the supply current within 1 nA. A chgtol of
+    # 1e-12 took a third of the time points but stopped both decks tried, 24 ns after a rise of phi1.
+    lines = [".option reltol=1e-3 abstol=1e-10 rshunt=1e12 klu",
              f".include {include}",
              f".model shortcycle_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_model}\"]",
              ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
@@ -65,9 +67,6 @@ def body(inputs, trim, logic_model, include):
     lines += ["",
               "xadc vinp vinn vrefp vcm vrefn ibias phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0",
               "+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy vdd 0 shortcycle_adc",
-              "* code outputs each drive a gate",
-              *[f"xload{bit} nload{bit} dout{bit} vdd 0 sg13g2_inv_1" for bit in range(10)],
-              "xloadr nloadr drdy vdd 0 sg13g2_inv_1",
               ""]
     stop = sample_time(len(inputs) - 1) + READY_PERIODS * PERIOD
     # supply current over whole conversions, or up to the last read with a single input

@@ -48,19 +48,20 @@ class Setting:
 
 
 STOPPED = re.compile(r"(?i)timestep too small")
-# The sign-off's own tolerances and ngspice's default solver. A deck that stops with a timestep too small
-# at the looser tolerances of the benches, or with the KLU solver, is run once more with these, which are
-# slower but have not stopped a stage deck (design notes, timestep too small at reltol 1e-3).
-FALLBACK_OPTIONS = ".option reltol=1e-4 abstol=1e-12 sparse"
+# Second and third tries for a deck that stops with a timestep too small. Such a stop comes at a phase edge
+# and changes place with the tolerances, not always for the better: one settle deck at ss_hot stopped at
+# reltol 5e-4 and ran at 4e-4 and 3e-4 in the same CPU time (design notes, timestep too small). The last try
+# is the sign-off's own tolerances with ngspice's default solver, which has not stopped a stage deck.
+FALLBACK_OPTIONS = (".option reltol=3e-4 abstol=1e-10 klu", ".option reltol=1e-4 abstol=1e-12 sparse")
 
 
-def with_fallback(text):
-    """The deck with FALLBACK_OPTIONS after every other option line, so that they override them."""
+def with_fallback(text, options):
+    """The deck with options after every other option line, so that they override them."""
     lines = text.splitlines()
     if ".control" not in lines:
         raise MeasurementError("a deck without a .control section cannot be rerun")
     at = lines.index(".control")
-    return "\n".join(lines[:at] + [FALLBACK_OPTIONS] + lines[at:]) + "\n"
+    return "\n".join(lines[:at] + [options] + lines[at:]) + "\n"
 
 
 def _ngspice(deck):
@@ -70,24 +71,41 @@ def _ngspice(deck):
     return done.returncode, log.read_text(errors="replace")
 
 
-def run(decks, workers=4):
-    """Run the decks, at most `workers` at a time, and return their logs in order. A deck that stops with a
-    timestep too small is rerun once at the sign-off's tolerances, and says so; any other failure raises."""
+def _checked(deck, code, text):
+    """(stopped, text): stopped when the deck ended with a timestep too small; any other failure raises."""
+    if code == 0 and not FATAL.search(text):
+        return False, text
+    if STOPPED.search(text):
+        return True, text
+    bad = FATAL.search(text)
+    raise MeasurementError(f"ngspice failed on {deck.name}: {bad[0].strip() if bad else f'exit {code}'}")
 
-    def one(deck):
-        code, text = _ngspice(deck)
-        if code != 0 or FATAL.search(text):
-            if STOPPED.search(text):
-                retry = deck.with_name(deck.stem + "_fallback.sp")
-                retry.write_text(with_fallback(deck.read_text()))
-                print(f"{deck.name} stopped with a timestep too small; rerun as {retry.name} with {FALLBACK_OPTIONS}",
-                      flush=True)
-                code, text = _ngspice(retry)
-                deck = retry
-        if code != 0 or FATAL.search(text):
-            bad = FATAL.search(text)
-            raise MeasurementError(f"ngspice failed on {deck.name}: {bad[0].strip() if bad else f'exit {code}'}")
-        return text
+
+def run(decks, workers=4, together=False):
+    """Run the decks, at most `workers` at a time, and return their logs in order. A deck that stops with a
+    timestep too small is rerun with each of FALLBACK_OPTIONS in turn until it runs, and says so; any other
+    failure, or a stop at the last options, raises. With together, the decks make one figure between them,
+    so when one stops all of them are rerun with the same options, and the figure never mixes two
+    tolerances."""
+
+    def attempt(deck):
+        return _checked(deck, *_ngspice(deck))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, decks))
+        results = dict(zip(decks, pool.map(attempt, decks)))
+        for number, options in enumerate(FALLBACK_OPTIONS, 1):
+            stopped = [deck for deck in decks if results[deck][0]]
+            if not stopped:
+                break
+            rerun = decks if together else stopped
+            print(f"{', '.join(deck.name for deck in stopped)} stopped with a timestep too small; "
+                  f"rerun {', '.join(deck.name for deck in rerun)} with {options}", flush=True)
+            retries = []
+            for deck in rerun:
+                retry = deck.with_name(f"{deck.stem}_fallback{number}.sp")
+                retry.write_text(with_fallback(deck.read_text(), options))
+                retries.append(retry)
+            results.update(zip(rerun, pool.map(attempt, retries)))
+    if stopped := [deck.name for deck in decks if results[deck][0]]:
+        raise MeasurementError(f"ngspice stopped with a timestep too small on {', '.join(stopped)} at every tolerance")
+    return [results[deck][1] for deck in decks]

@@ -147,7 +147,7 @@ def residue_expression(name):
 
 STRETCH = 1e-6
 HOLD_INPUT = 0.47
-# Stage decks run at reltol 1e-3: the stored residue moves by about 10 uV against 1e-4, at half the CPU.
+# Stage decks once ran at reltol 1e-3: the stored residue moved by about 10 uV against 1e-4, at half the CPU.
 # Trapezoidal integration stopped the step pairs at ss_cold with a timestep too small on phi1. Without the
 # 1 TOhm shunt the wake deck and a trim anchor at ff_hot stopped the same way near a phase edge, and so did
 # the long twins on the extracted stage with a 20 ns step limit. With the default current tolerance of
@@ -155,8 +155,10 @@ HOLD_INPUT = 0.47
 # at 16 ns; gmin 1e-11, itl4 100 and maxord 2 did not help, and abstol 100 pA let both finish, with the
 # stored residues within 16 uV of a run at reltol 1e-4 and 44 % less CPU. The KLU solver took 17 % less CPU
 # than Sparse 1.3 on the code-16 trim deck at ss_cold, with the residues within 25 uV, which is the spread
-# that reltol 1e-3 itself leaves between runs.
-STAGE_OPTIONS = ".option reltol=1e-3 abstol=1e-10 rshunt=1e12 klu"
+# that reltol 1e-3 itself leaves between runs. At reltol 1e-3 seven of the 32 stage decks of a whole run
+# still stopped, and a settle figure mixed 1e-3 and 1e-4 (0.157 mV at tt against 0.012 mV with all three
+# decks at 5e-4). At reltol 5e-4 one of the same 32 decks stopped, for about a fifth more CPU a deck.
+STAGE_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu"
 
 # settle pairs: input, decision, and the long twin's amplify and hold stretch
 STEP_PAIRS = {"p": (0.0, +1), "n": (0.0, -1)}
@@ -252,11 +254,13 @@ def conversions(first, count, vin):
 # abstol 100 pA too, at 13 us (1e-3) and at 29.7 us (1e-3 and vntol 10 uV); the wake deck at ss_cold stopped
 # at 3.69 us at reltol 1e-3 with abstol 100 pA. reltol 3e-4 with abstol 100 pA finished both at ss_cold, the
 # startup deck in 320 s of CPU against 409 s at 1e-4, with the figure 30 uV apart; after the hold and reset
-# switches were widened the startup deck stopped that way at 21.7 us at ss_cold (CI run of commit 102cb84),
-# so it keeps the sign-off's tolerances (reltol 1e-4), with which it ran at every corner before. The wake
-# deck stays at reltol 3e-4 with abstol 100 pA.
+# switches were widened the startup deck stopped that way at 21.7 us at ss_cold (CI run of commit 102cb84)
+# and went back to the sign-off's tolerances (reltol 1e-4). At reltol 5e-4 with abstol 100 pA the same
+# netlist ran at all four corners in 264 to 287 s of CPU against about 409 s, with the figures within 60 uV of
+# the run at 1e-4, so it runs there; a netlist change that makes it stop shows as a failed startup row, and
+# the deck then goes back to 1e-4. The wake deck stays at reltol 3e-4 with abstol 100 pA.
 WAKE_OPTIONS = ".option reltol=3e-4 abstol=1e-10 rshunt=1e12"
-STARTUP_OPTIONS = ".option rshunt=1e12"
+STARTUP_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12"
 
 STARTUP_TITLE = "* startup: supply ramp from zero charge, clocked, and the wake-up time (written by tools/stage_deck.py)"
 RAMP = 10e-6

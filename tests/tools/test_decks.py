@@ -52,6 +52,62 @@ def test_fallback_options_come_last_before_control():
     import spice_runs
 
     text = "* t\n.option reltol=1e-3 abstol=1e-10\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n"
-    lines = spice_runs.with_fallback(text).splitlines()
-    assert lines.index(spice_runs.FALLBACK_OPTIONS) == lines.index(".control") - 1
-    assert lines.index(".option reltol=1e-3 abstol=1e-10") < lines.index(spice_runs.FALLBACK_OPTIONS)
+    for options in spice_runs.FALLBACK_OPTIONS:
+        lines = spice_runs.with_fallback(text, options).splitlines()
+        assert lines.index(options) == lines.index(".control") - 1
+        assert lines.index(".option reltol=1e-3 abstol=1e-10") < lines.index(options)
+
+
+def _fake_ngspice(stops):
+    """An ngspice stand-in: a deck whose name is in stops ends with a timestep too small."""
+
+    def fake(deck):
+        if deck.stem in stops:
+            return 1, "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n"
+        return 0, f"ran {deck.name}\n"
+
+    return fake
+
+
+def _decks(tmp_path, names):
+    decks = []
+    for name in names:
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("* t\nr1 a 0 1\n.control\ntran 1n 1u\n.endc\n.end\n")
+        decks.append(deck)
+    return decks
+
+
+def test_a_set_that_makes_one_figure_is_rerun_whole(tmp_path, monkeypatch):
+    import spice_runs
+
+    monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"b"}))
+    texts = spice_runs.run(_decks(tmp_path, ["a", "b", "c"]), 2, together=True)
+    assert texts == ["ran a_fallback1.sp\n", "ran b_fallback1.sp\n", "ran c_fallback1.sp\n"]
+
+
+def test_independent_decks_rerun_alone(tmp_path, monkeypatch):
+    import spice_runs
+
+    monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"b"}))
+    texts = spice_runs.run(_decks(tmp_path, ["a", "b", "c"]), 2)
+    assert texts == ["ran a.sp\n", "ran b_fallback1.sp\n", "ran c.sp\n"]
+
+
+def test_a_set_goes_on_to_the_last_options_together(tmp_path, monkeypatch):
+    import spice_runs
+
+    monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"a", "c_fallback1"}))
+    texts = spice_runs.run(_decks(tmp_path, ["a", "b", "c"]), 2, together=True)
+    assert texts == ["ran a_fallback2.sp\n", "ran b_fallback2.sp\n", "ran c_fallback2.sp\n"]
+    assert ".option reltol=1e-4" in (tmp_path / "b_fallback2.sp").read_text()
+
+
+def test_a_rerun_that_stops_again_fails(tmp_path, monkeypatch):
+    import pytest
+    import spice_runs
+    from adc_codes import MeasurementError
+
+    monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"b", "b_fallback1", "b_fallback2"}))
+    with pytest.raises(MeasurementError):
+        spice_runs.run(_decks(tmp_path, ["a", "b"]), 2, together=True)

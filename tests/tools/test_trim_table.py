@@ -60,7 +60,8 @@ def fake_runs(monkeypatch, check_dg):
     anchors = {0: 0.50, 31: -1.60}
     decks = []
 
-    def run(paths, workers):
+    def run(paths, workers, together=False):
+        assert together, "the anchors make one table and must rerun together"
         decks.extend(path.name for path in paths)
         assert workers <= 4
         texts = []
