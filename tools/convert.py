@@ -10,8 +10,9 @@ import spice_runs
 import trim_table
 
 # inputs a process: each deck spends 1.66 us in reset and waiting before its first sample, so four decks
-# of two simulate 5 % more than two decks of four
-GROUP = 4
+# of two simulate 5 % more than two of four and 7 % more than one of eight; the decks of a bench run one
+# after another (spice_runs.WORKERS)
+GROUP = 8
 
 
 def main():
@@ -32,7 +33,7 @@ def main():
     decks = [setting.deck(f"convert{index}", converter_deck.body(group, code, model, include))
              for index, group in enumerate(groups)]
     codes, currents = [], []
-    for group, text in zip(groups, spice_runs.run(decks, len(decks))):
+    for group, text in zip(groups, spice_runs.run(decks)):
         codes += adc_codes.codes_from_log(text, len(group), setting.vdd)
         currents.append(adc_codes.log_values(text).get("supply_current_ua", float("nan")))
     for index, (vin, found) in enumerate(zip(inputs, codes), 1):

@@ -13,7 +13,7 @@ def main():
     include = setting.root / "spice" / "shortcycle_adc.spice"
     decks = [setting.deck(name, body) for name, body in stage_deck.settle_decks(include).items()]
     values = {}
-    for text in spice_runs.run(decks, len(decks), together=True):
+    for text in spice_runs.run(decks, together=True):
         values.update(adc_codes.log_values(text))
     try:
         figures = stage_deck.settle_figures(values)

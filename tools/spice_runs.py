@@ -81,7 +81,14 @@ def _checked(deck, code, text):
     raise MeasurementError(f"ngspice failed on {deck.name}: {bad[0].strip() if bad else f'exit {code}'}")
 
 
-def run(decks, workers=4, together=False):
+# signoff already runs as many benches at once as the machine has cores. Eight copies of one 6 us
+# whole-converter deck at once on the 8 cores took 82 s of CPU each, against 72 s for one copy beside at
+# most two other processes, and sixteen at once took 94 s each, so a command bench runs its decks one after
+# another unless told otherwise.
+WORKERS = 1
+
+
+def run(decks, workers=WORKERS, together=False):
     """Run the decks, at most `workers` at a time, and return their logs in order. A deck that stops with a
     timestep too small is rerun with each of FALLBACK_OPTIONS in turn until it runs, and says so; any other
     failure, or a stop at the last options, raises. With together, the decks make one figure between them,

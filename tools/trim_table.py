@@ -107,7 +107,7 @@ def table(setting, check=False):
     codes = ANCHORS + (CHECK,) if check else ANCHORS
     decks = [setting.deck("network", network_body(setting.vdd))]
     decks += [setting.deck(f"stage{code}", stage_body(code, setting.root)) for code in codes]
-    texts = spice_runs.run(decks, len(decks), together=True)
+    texts = spice_runs.run(decks, together=True)
     network = adc_codes.log_values(texts[0])
     gain = {}
     for code in CODES:

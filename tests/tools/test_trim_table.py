@@ -60,10 +60,10 @@ def fake_runs(monkeypatch, check_dg):
     anchors = {0: 0.50, 31: -1.60}
     decks = []
 
-    def run(paths, workers, together=False):
+    def run(paths, workers=1, together=False):
         assert together, "the anchors make one table and must rerun together"
         decks.extend(path.name for path in paths)
-        assert workers <= 4
+        assert workers == 1
         texts = []
         for path in paths:
             if path.name == "network":
