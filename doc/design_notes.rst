@@ -118,8 +118,12 @@ chgtol of 1e-12 took two thirds of the time points away but stopped both decks t
 too. The code outputs' kit buffers and the bench's gate load on each were a fifth of the CPU of a
 conversion, though they change no analog node: those outputs now leave the logic straight from its
 bridge, as the logic's own output cells will, and the buffers that feed the switch drivers stay. The
-eight inputs run as two processes of four, which simulates 5 % less than four of two. The startup deck
-runs at reltol 5e-4 (about 280 s a corner against 409 s). The threshold bench stays at the sign-off's
+startup deck runs at reltol 5e-4 (about 280 s a corner against 409 s). With these the CI run of commit
+d9e13c9 took 211 CPU-minutes, every deck of a command bench running at once beside the benches that
+signoff runs on every core. Eight copies of one whole-converter deck at once took 82 s of CPU each and
+sixteen took 94 s, against 72 s for one copy beside at most two other processes, so a command bench now
+runs its decks one after another, and the eight inputs run in one deck, which simulates 7 % less than four
+decks of two. The CI run of commit d879939 took 197 CPU-minutes and 32 minutes on 8 cores. The threshold bench stays at the sign-off's
 reltol 1e-4: at 1e-3 eight of its 30 samples stopped with a timestep too small on the ibias node, and the
 others moved by up to 136 mV (sample 25 read 144 mV against 8.2 mV).
 

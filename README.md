@@ -22,24 +22,24 @@ trim array on the feedback capacitor sets at test.
 ## Results
 
 Limits are the specification's. Rows that are not met, and every part that is not built yet, are listed
-in `signoff/pending`. The figures are from the CI run of commit f143349 on a clean clone (`.ci/run` with
+in `signoff/pending`. The figures are from the CI run of commit d879939 on a clean clone (`.ci/run` with
 an empty HOME, 2026-12-24), in which residue_core is simulated from its extracted layout and every other
-block from its schematic; it ended in SIGNOFF OPEN (every failure on the pending list) after 36 minutes on
-8 cores and 257 CPU-minutes (15441 user seconds), against the plan's 200. The CI run of commit 102cb84,
-whose netlists differ only in the startup deck's tolerances, gave the same figures on every other row.
-There is no real-number model yet, so the rows that need it, the trim procedure or the logic flow are
-open and pending.
+block from its schematic; it ended in SIGNOFF OPEN (every failure on the pending list) after 32 minutes on
+8 cores and 197 CPU-minutes (11753 user and 72 system seconds), against the plan's 200. The loop,
+threshold, wake and capmatch figures are the same as in the CI run of commit f143349, whose netlists those
+benches share. There is no real-number model yet, so the rows that need it, the trim procedure or the
+logic flow are open and pending.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_mv) | ≤ 0.25 mV | 0.157 (see note) | 0.0246 | 0.0767 (see note) | 0.0336 |
+| settling (settle.error_mv) | ≤ 0.25 mV | 0.0124 | 0.0353 | 0.0262 (see note) | 0.0210 |
 | phase_margin (loop.pm_amplify_deg) | ≥ 60° | 83.2 | 92.7 | 88.1 | 81.0 |
 | hold_phase_margin (loop.pm_hold_deg) | ≥ 60° | 81.0 | 63.3 | 86.5 | 76.8 |
 | cmfb_phase_margin (loop.pm_cmfb_deg) | ≥ 45° | 83.6 | 91.7 | 84.0 | 84.0 |
-| startup (startup.cm_error_mv) | ≤ 20 mV | 4.4 | 9.2 | 4.8 | 0.9 |
+| startup (startup.cm_error_mv) | ≤ 20 mV | 4.3 | 9.2 | 4.8 | 1.0 |
 | threshold_error, 30 samples (schematic latch) | ≤ 60 mV | | 34.0 (worst of 30) | | |
 | convert_typical (typ.error_lsb, code 16) | ≤ 2 LSB | 1 | | | |
-| convert (convert.error_lsb) | ≤ 2 LSB | 1 (code 17) | 0 (code 19) | 1 (code 17) | 1 (code 18) |
+| convert (convert.error_lsb) | ≤ 2 LSB | 1 (code 17) | 0 (code 19) | 1 (code 18) | 1 (code 18) |
 | supply_current (typ.supply_current_ua) | ≤ 320 uA | 167.8 | | | |
 | logic_bench, reset_unknowns | 0, 0 | 0, 0 | | | |
 | gain_error_trimmed, model_agreement, dnl, missing_codes, sndr, trim_recovery, trim_truncated, flow rows | | not built | | | |
@@ -52,20 +52,19 @@ Rows of our own:
 | cmfb_reset_phase_margin | ≥ 45° | 87.1 | 99.6 | 91.7 | 85.4 |
 | wake_up (wake.release_us) | ≤ 1 us | | 0 | | 0 |
 | threshold_nominal (schematic latch) | ≤ 60 mV | | 5.9 | | |
-| latch_kickback (settle.kick_mv) | ≤ 0.1 mV | 0.0001 | 0.0003 | 0.0005 | 0.0003 |
-| trim_largest_step (trim.largest_step_pct) | ≤ 0.085 % | 0.0672 | 0.0673 | 0.0672 | 0.0674 |
+| latch_kickback (settle.kick_mv) | ≤ 0.1 mV | 0.0002 | 0.0004 | 0.0002 | 0.0005 |
+| trim_largest_step (trim.largest_step_pct) | ≤ 0.085 % | 0.0672 | 0.0675 | 0.0672 | 0.0673 |
 | capmatch_spare (capnet alone, 30 samples at tt) | ≥ 2 steps | 13.4 (worst of 30) | | | |
 | stage_phase_margin (analog configuration, core bench) | ≥ 60° | 83.0 | 90.8 | 87.4 | 81.0 |
 
-Note: in that run the short settle paths at tt and ss_hot stopped with a timestep too small and were
-rerun at reltol 1e-4, while their long twins stayed at 1e-3, so those two figures hold the difference
-between the tolerances as well as the settling error (a row of the pending list). A hand run of the
-settle bench at tt with every deck at 1e-3 on commit c75f138 gave 0.041 mV. The trim anchors at ss_hot
-and the code-16 check at ss_cold were rerun the same way.
+Note: the stage decks run at reltol 5e-4. At ss_hot the settle bench's long twins stopped with a
+timestep too small, and all three settle decks there were rerun together at reltol 3e-4, so the figure
+holds one tolerance (design notes, timestep too small). No other deck stopped.
 
-The trim bench's best codes are 17, 19, 17 and 18 (tt, ss_cold, ss_hot, ff_hot), with a reference gain
-error at that code of -0.045, -0.193, -0.036 and -0.116 %, from the schematic capnet's AC ratio and the
-extracted anchors. Its code-16 check lies within 0.010 % of the fit at every corner.
+The trim bench's best codes are 17, 19, 18 and 18 (tt, ss_cold, ss_hot, ff_hot), with a reference gain
+error at that code of -0.058, -0.190, -0.157 and -0.110 %, from the schematic capnet's AC ratio and the
+extracted anchors. Its code-16 check lies within 0.007 % of the fit at every corner. The supply current of
+the convert bench is 167.8, 157.7, 166.4 and 178.8 uA.
 
 ## Sign-off
 
@@ -144,7 +143,7 @@ Every bench holds rst_n low for 1 us and measures after it.
 | threshold | deck | threshold_error, threshold_nominal | both latches with the converter's phase generator and bias_mirror, bisection on a held input, 30 fixed-seed samples and the nominal devices at ss_cold |
 | capmatch | deck | capmatch_spare | capnet alone, gain 1 + Cs/Cf of all 32 codes by AC, 30 fixed-seed mismatch samples at tt |
 | trim | command | trim_largest_step, gain_error_trimmed (pending) | dG of all 32 codes at both break points from the two-cycle residue step, see below |
-| typ | command | convert_typical, supply_current | whole converter with the logic in Icarus, eight DC inputs at code 16, four processes of two inputs |
+| typ | command | convert_typical, supply_current | whole converter with the logic in Icarus, eight DC inputs at code 16 in one deck |
 | convert | command | convert, model_agreement (pending) | trim table from the anchor codes 0 and 31, then the eight inputs at its best code |
 | logic | command | logic_bench, reset_unknowns | self-checking Icarus testbench with a behavioural stage |
 | core | deck | stage_phase_margin (analog configuration) | extracted stage alone with the converter's switches, loaded by both latches |
@@ -187,27 +186,33 @@ codes are in `doc/crossings.rst`.
 
 ### CPU time
 
-Stage decks (settle, trim anchors) run at reltol 1e-3 and abstol 100 pA with the KLU solver and a 1 TOhm
-shunt on every node, the whole-converter decks at reltol 1e-3 with KLU, the wake deck at reltol 3e-4 and
-abstol 100 pA, and the startup deck at the sign-off's reltol 1e-4, each on one thread. A command bench's deck that stops with a timestep too
-small runs once more at reltol 1e-4 with Sparse 1.3, which costs about twice as much. CPU time of single
-benches from hand runs of `signoff sim` this session, on a machine loaded with other runs (user seconds,
-every process of the bench), against the plan's budget:
+Stage decks (settle, trim anchors) run at reltol 5e-4 and abstol 100 pA with the KLU solver and a 1 TOhm
+shunt on every node, the whole-converter decks at reltol 1e-3 and abstol 100 pA with KLU, the wake deck at
+reltol 3e-4 and the startup deck at 5e-4, both with abstol 100 pA, each on one thread. A command bench runs
+its decks one after another, because signoff already runs as many benches as there are cores. When a
+deck stops with a timestep too small it is rerun at reltol 3e-4, then at the sign-off's 1e-4; decks that
+make one figure between them (the settle decks, the trim anchors) are rerun together. CPU time of each
+bench in the CI run of commit d879939, taken as the wall time of its runs, which adds up to the run's
+197 CPU-minutes with the eight cores full throughout, against the plan's budget:
 
-| bench | CPU | where | budget per corner |
-|---|---|---|---|
-| convert | 1559 s | ss_cold, before KLU, with the dG anchors 0 and 31 | 960 s |
-| typ | one deck of two conversions 258 to 285 s, so about 1100 s | tt, four decks | 720 s |
-| trim | 439 s | ss_cold, KLU | 360 s |
-| settle | 395 s; 268 s | ss_cold before KLU; tt with KLU | 240 s |
-| startup | 320 s; 353 to 360 s | ss_cold; tt, ss_hot, ff_hot, at reltol 3e-4 (409 s at 1e-4, ss_cold) | 120 s with loop |
-| wake | 124 s | ff_hot | |
-| loop | 23 to 37 s | each corner | 120 s with startup |
-| threshold, 30 samples and the nominal run | 1197 s | ss_cold, eight halvings (now seven) | 900 s |
+| bench | CPU at ss_cold | all corners | budget per corner | budget in all |
+|---|---|---|---|---|
+| convert (anchors 0 and 31, eight conversions in one deck) | 1204 s | 75.3 min | 960 s | 64 min |
+| typ (eight conversions) | 831 s at tt | 13.9 min | 720 s | 12 min |
+| trim (network, anchors 0 and 31, check at 16) | 548 s | 33.9 min | 360 s | 24 min |
+| settle (three decks) | 374 s; 729 s at ss_hot with the rerun | 29.8 min | 240 s | 16 min |
+| startup and loop | 326 s and 47 s | 24.0 min | 120 s | 8 min |
+| threshold (30 samples and the nominal run) | 852 s | 14.2 min | 900 s | 15 min |
+| wake | 126 s | 4.0 min (ss_cold, ff_hot) | | |
+| capmatch (30 samples at tt) | | 2.3 min | | |
 
-A conversion costs about 2.3 to 2.6 CPU-minutes at ss_cold against the 1.5 planned. The CI run of commit
-f143349 took 257 CPU-minutes and 36 minutes on 8 cores, in which seven stage decks were rerun at the
-sign-off's tolerances, so the budget of 200 is not met.
+A conversion costs about 1.7 CPU-minutes at ss_cold (834 s for the deck of eight) against the 1.5 planned,
+and a dG table (the network and two anchor decks) about 6.2 against 4. The benches over their budget fit
+inside the 200 only because the model, trimtest and flow benches (about 30 CPU-minutes of the plan) are not built
+yet and the planted faults take half a minute: the whole run is 197 CPU-minutes, 3 under the budget, and
+32 minutes on 8 cores against the 30 that CI aims at. The settle rerun at ss_hot costs about 6 of those
+minutes. The model's own dG table and the procedure in the convert and trim benches will need the
+conversions and the anchor decks to come down further.
 
 ## Known deviations
 
@@ -221,9 +226,12 @@ sign-off's tolerances, so the budget of 200 is not met.
 - The width of the switch from Ch to the OTA input changes the stage's gain by about 0.5 % between 8 and
   12 um, for a cause not traced yet (design notes). It is 8 um, where the converter's codes are within 1
   LSB at tt in a hand run.
-- The whole CI run is over the plan's 200 CPU-minutes (see CPU time).
-- The stage decks retry once at the sign-off's tolerances when ngspice stops with a timestep too small,
-  and say so in the bench's log.
+- The whole CI run is 197 CPU-minutes, 3 under the plan's 200, and 32 minutes on 8 cores against the 30
+  that CI aims at (see CPU time).
+- A command bench's deck that stops with a timestep too small is rerun at reltol 3e-4 and then at the
+  sign-off's 1e-4, with its set when the set makes one figure, and the bench's log says so.
+- The code outputs and drdy come straight from the logic's bridge in the transistor runs; the kit buffers
+  stay only between the logic and the switch drivers (design notes).
 - The bridges between ngspice and the logic in Icarus switch at vdd/2 with no band between thresholds, so
   that a phase edge is one logic edge (see the design notes).
 - pytest comes from PyPI, and the EDA tools (ngspice 45, xschem, Icarus 13, Yosys, Magic, KLayout,
