@@ -18,6 +18,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/model.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
@@ -31,7 +32,7 @@ CONFIG := signoff/shortcycle.toml
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync python3 python3-pip >/dev/null
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 	@for tool in ngspice xschem iverilog vvp yosys magic klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$${PYTHON_EXE:-false} -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }

@@ -81,15 +81,16 @@ module shortcycle_model (
   always @(posedge phi2)
     if (amp === 1'b1) begin : amplify
       int d;
-      real cycle_gain, reference_gain, ideal;
+      real amplitude, cycle_gain, reference_gain, target;
       if ($isunknown(trim)) $fatal(1, "shortcycle_model: trim is unknown (%b)", trim);
       d = dec_h && dec_l ? 1 : !dec_h && !dec_l ? -1 : 0;
-      cycle_gain = 2.0 * (1.0 + (out >= 0.0 ? dg_upper[trim] : dg_lower[trim]) / 100.0);
+      amplitude = 2.0 * out - d * vref;
+      if (amplitude < 0.0) amplitude = -amplitude;
+      cycle_gain = 2.0 * (1.0 + (out >= 0.0 ? dg_upper[trim] : dg_lower[trim]) / 100.0)
+                   * (1.0 + gain_change(amplitude) / 100.0);
       reference_gain = 1.0 + (d > 0 ? ref_upper[trim] : ref_lower[trim]) / 100.0;
-      ideal = 2.0 * out - d * vref;
-      cycle_gain = cycle_gain * (1.0 + gain_change(ideal < 0.0 ? -ideal : ideal) / 100.0);
-      ideal = cycle_gain * out - reference_gain * d * vref;
-      out = ideal + settle_fraction * (out - ideal) + gauss(noise_cycle);
+      target = cycle_gain * out - reference_gain * d * vref;
+      out = target + settle_fraction * (out - target) + gauss(noise_cycle);
     end
 
   // Ch keeps the residue, or tracks the input outside the cycles
