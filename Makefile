@@ -21,6 +21,7 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
+include mk/flow.mk
 
 PYTHON ?= python3
 CONFIG := signoff/shortcycle.toml

@@ -135,7 +135,12 @@ module tb_logic;
   logic dec_h, dec_l, hold, amp, shift_h, drdy;
   logic [9:0] dout;
 
+  // GATES runs the routed netlist of the OpenROAD flow in place of the RTL
+`ifdef GATES
+  shortcycle_logic_gates dut (
+`else
   shortcycle_logic dut (
+`endif
       .phi1, .phi2, .rst_n, .dec_h, .dec_l, .hold, .amp, .shift_h, .dout, .drdy
   );
 
