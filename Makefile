@@ -22,6 +22,7 @@ include mk/model.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
+include mk/flow.mk
 
 PYTHON ?= python3
 CONFIG := signoff/shortcycle.toml
