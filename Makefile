@@ -38,7 +38,7 @@ setup:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$${PYTHON_EXE:-false} -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
-build: netlist cosim layout extracted
+build: netlist cosim layout extracted model-image trim-images
 
 rules: build/layout/residue_core.gds
 
@@ -52,6 +52,20 @@ sim: build
 # the eight DC inputs on transistors at tt, trim code 16, each code against ideal
 typ: build
 	signoff sim $(CONFIG) typ --corner tt | grep -E "^ *(trim_code|code|ideal|error_lsb|supply_current_ua)"
+
+# the trim procedure on the model of the drawn stage at one corner, and dG on the stage at its code
+.PHONY: trim model
+trim: build
+	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-sim | \
+	  grep -E "^ *(trim_code|procedure_|dg_transient|gain_error_pct|table_error_pct|largest_step_pct|ref_gain)"
+
+# the model at one corner: DNL, INL and the spectrum with and without trim, and the datasheet's plots
+MODEL_SIM := build/model-sim/spec/model/$(CORNER)
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-sim | \
+	  grep -E "^ *(trim_code|dnl|inl|missing|sndr|sfdr|enob|noise|threshold|settle|gain_amp)"
+	$(PYTHON) tools/model_figures.py --density $(MODEL_SIM)/trimmed/density.codes --sine $(MODEL_SIM)/trimmed/sine.codes \
+	  --untrimmed $(MODEL_SIM)/untrimmed/sine.codes --plots doc
 
 unit:
 	$(PYTHON) -m pytest -q tests/tools

@@ -4,7 +4,9 @@ MODEL_RTL := $(LOGIC_RTL) rtl/shortcycle_model.sv
 MODEL_IMAGE := build/model/tb_model.vvp
 MODEL_DIR ?= build/model
 
-.PHONY: model-run
+.PHONY: model-run model-image
+
+model-image: $(MODEL_IMAGE)
 
 $(MODEL_IMAGE): $(MODEL_RTL) tests/model/tb_model.sv
 	@mkdir -p $(@D)

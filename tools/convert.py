@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Eight DC inputs on transistors at this corner: at a given trim code, or at the code with the smallest |dG| on the stage."""
+"""Eight DC inputs on transistors at this corner, at a given trim code or at the code that the tester's
+procedure chooses on the model, and the same inputs in the model at that code."""
 
 import argparse
+import subprocess
 import sys
 
 import adc_codes
 import converter_deck
+import model_params
 import spice_runs
+import trim_procedure
 import trim_table
 
 # inputs a process: each deck spends 1.66 us in reset and waiting before its first sample, so four decks
@@ -15,15 +19,34 @@ import trim_table
 GROUP = 8
 
 
+def model_codes(setting, params, code, inputs):
+    """Codes of the model for the inputs at one trim code."""
+    image = setting.root / "build" / "model" / "tb_model.vvp"
+    if not image.exists():
+        raise adc_codes.MeasurementError(f"{image} is missing: run make build")
+    listing = setting.folder / "inputs.txt"
+    listing.write_text("".join(f"{vin}\n" for vin in inputs))
+    log = setting.folder / "model_inputs.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+trim={code}", f"+inputs={listing}"],
+                              cwd=setting.folder, stdout=out, stderr=subprocess.STDOUT)
+    values = adc_codes.log_values(log.read_text())
+    if done.returncode != 0 or values.get("conversions") != len(inputs):
+        raise adc_codes.MeasurementError("the model run of the DC inputs did not complete")
+    return [int(values[f"code{index}"]) for index in range(1, len(inputs) + 1)]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, help="trim code; without it, the best code of the stage's dG table")
+    parser.add_argument("--code", type=int, help="trim code; without it, the code that the trim procedure chooses")
     code = parser.parse_args().code
     setting = spice_runs.Setting()
+    params = None
     if code is None:
-        code = adc_codes.best_code(trim_table.table(setting).worse())
-        # until the tester procedure exists, the code comes from the stage's dG table
-        print(f"trim code {code} taken from the stage's dG table, not from the trim procedure")
+        # the transistor runs are noiseless, so the model runs without noise too
+        params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting)),
+                                    f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal, no noise")
+        code = trim_procedure.choose(setting, params)
     print(f"trim_code = {code}")
 
     inputs = adc_codes.dc_inputs()
@@ -45,6 +68,12 @@ def main():
     if not all(value == value for value in currents):
         raise adc_codes.MeasurementError("a run printed no supply current")
     print(f"supply_current_ua = {sum(currents) / len(currents):.2f}")
+
+    if params is not None:
+        modelled = model_codes(setting, params, code, inputs)
+        for index, found in enumerate(modelled, 1):
+            print(f"model_code{index} = {found}")
+        print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(modelled, codes))}")
 
 
 if __name__ == "__main__":

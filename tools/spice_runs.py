@@ -25,6 +25,7 @@ class Setting:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.corner = os.environ["SIGNOFF_CORNER"]
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise MeasurementError(f"{missing} is not set: run this through signoff") from None
         self.root = Path(__file__).resolve().parent.parent

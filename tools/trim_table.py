@@ -1,52 +1,70 @@
 #!/usr/bin/env python3
-"""Gain error of one cycle for every trim code.
+"""Gain error of one cycle for every trim code, on the drawn stage.
 
 The step after two cycles between the decision pairs (0, +1) and (+1, -1) at the upper break point, and the
 mirrored pair at the lower one, is 2 Vref dG; a single cycle's reference step would miss the hold error.
-Whole transients of the stage give that step at codes 0 and 31. Between them we follow the trim network's
-own capacitance, measured for all 32 codes in one AC session on capnet with its switches, because a
-transient of every code costs about two CPU-hours a corner. The trim bench also runs code 16 as a check on
-that fit, which the converter bench leaves out.
+A transient of the stage gives that step at the anchor code. The other codes follow the trim network's own
+capacitance, taken from the extracted stage in one AC session, with the stage's loss held at the anchor's,
+because a transient of every code costs about two CPU-hours a corner. The trim bench checks the table
+against a transient at the code that the procedure chose.
 """
 
 import sys
 from dataclasses import dataclass
 
 import adc_codes
+import model_params
 import spice_runs
 import stage_deck
+import trim_procedure
 
 PATHS = {"ua": (+0.125, [0, +1]), "ub": (+0.125, [+1, -1]),
          "la": (-0.125, [0, -1]), "lb": (-0.125, [-1, +1])}
+# one cycle from half the output amplitude, read as the stored residue after the first cycle
+AMPLITUDE_PATHS = {"g100": 0.05, "g370": 0.185}
 CODES = range(32)
-ANCHORS = (0, 31)
-CHECK = 16
+ANCHOR = 16
 FREQUENCY = 1e6
 
 
-def stage_body(code, root):
+def stage_body(code, root, amplitude=False):
     lines = stage_deck.common(str(root / "spice" / "shortcycle_adc.spice"), code)
     for name, (vin, decisions) in PATHS.items():
         lines += stage_deck.path(name, vin, decisions)
+    first = {}
+    if amplitude:
+        for name, vin in AMPLITUDE_PATHS.items():
+            lines += stage_deck.path(name, vin, [0])
+        first = {name: name for name in ("ua", "la", *AMPLITUDE_PATHS)}
+    names = list(PATHS) + list(AMPLITUDE_PATHS if amplitude else [])
     read = stage_deck.read_time(2)
-    saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in PATHS)
-    # Against reltol 1e-4 at ss_cold, 1e-3 moved the residues by up to 38 uV and dG by 0.0014 % at code 0
-    # and 0.0025 % at code 31, for 0.62 of the CPU time.
+    saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in names)
     lines += [stage_deck.STAGE_OPTIONS, ".control", "set num_threads=1", f"save {saves}", f"tran 5n {read + 20e-9:.7g} uic"]
+    for name in names:
+        lines.append(f"let stored_{name} = {stage_deck.residue_expression(name)[0]}")
     for name in PATHS:
-        lines += [f"let stored_{name} = {stage_deck.residue_expression(name)[0]}", f"meas tran r_{name} find stored_{name} at={read:.7g}"]
+        lines.append(f"meas tran r_{name} find stored_{name} at={read:.7g}")
+    for name in first:
+        lines.append(f"meas tran r1_{name} find stored_{name} at={stage_deck.read_time(1):.7g}")
     lines += [".endc"]
     return "\n".join(lines)
 
 
 def network_body(vdd):
-    """capnet alone: AC current into x from out (Cf with the trim) and from sb (Cs), code by code."""
-    lines = ["vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}",
-             "vx x 0 dc {vdd/2-0.05}", "vout out 0 dc {vdd/2} ac 0", "vsb sb 0 dc {vdd/2} ac 0",
-             "vo on 0 {vdd/2}", "vs sn 0 {vdd/2}", "vxn xn 0 {vdd/2-0.05}"]
+    """The extracted stage with its OTA biased and its switches in the amplify state: AC current into x
+    from the output (Cf with the trim) and from sb (Cs), code by code."""
+    lines = ["vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "ib vdd ibias 10u",
+             "xbias ibias vbn vbnc vbp vbpc vcmi vdd 0 bias_mirror",
+             "vx xp 0 dc {vdd/2-0.05}", "vxn xn 0 dc {vdd/2-0.05}",
+             "vout outp 0 dc {vdd/2} ac 0", "vo outn 0 {vdd/2}",
+             "vsb sbp 0 dc {vdd/2} ac 0", "vs sbn 0 {vdd/2}",
+             "vop op 0 {vdd/2}", "von on 0 {vdd/2}",
+             "vhp hp 0 dc {vdd/2} ac 0", "vhn hn 0 {vdd/2}", "vbp bp 0 {vdd/2}", "vbn bn 0 {vdd/2}",
+             "vp1 p1 0 0", "vp1b p1b 0 {vdd}", "vp2 p2 0 {vdd}", "vp2b p2b 0 0", "vpre pre 0 0", "vpreb preb 0 {vdd}"]
     lines += [f"vt{bit} t{bit} 0 0" for bit in range(5)] + [f"vtb{bit} tb{bit} 0 {{vdd}}" for bit in range(5)]
-    lines += ["xnet x xn sb sn out on hp hn bp bn vcm t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capnet",
-              "vhp hp 0 0", "vhn hn 0 0", "vbp bp 0 0", "vbn bn 0 0", ".control", "set num_threads=1"]
+    lines += ["xcore vcmi vcmi op on outp outn xp xn sbp sbn hp hn bp bn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b pre preb",
+              "+ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 residue_core",
+              ".option rshunt=1e12", ".control", "set num_threads=1"]
     for code in CODES:
         for bit in range(5):
             on = (code >> bit) & 1
@@ -55,30 +73,19 @@ def network_body(vdd):
             other = "vsb" if source == "vout" else "vout"
             lines += [f"alter {source} ac = 1", f"alter {other} ac = 0", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                       f"let c{plate}_{code} = abs(imag(i(vx)))/(2*pi*{FREQUENCY:g})", f"print c{plate}_{code}"]
-    lines.append(".endc")
+    # Ch, for the noise estimate
+    lines += ["alter vout ac = 0", "alter vsb ac = 0", "alter vhp ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              f"let ch = abs(imag(i(vbp)))/(2*pi*{FREQUENCY:g})", "print ch", ".endc"]
     return "\n".join(lines)
-
-
-def losses(gain, anchors):
-    """{code: loss} of the stage against the network's gain 1 + Cs/Cf, from dG (%) at exactly two anchor
-    codes and taken straight between them."""
-    if len(anchors) != 2:
-        raise adc_codes.MeasurementError(f"the fit needs exactly two anchor codes, not {len(anchors)}")
-    loss = {code: 2 * (1 + value / 100) / gain[code] - 1 for code, value in anchors.items()}
-    low, high = sorted(anchors)
-    slope = (loss[high] - loss[low]) / (high - low)
-    return {code: loss[low] + slope * (code - low) for code in gain}
 
 
 def gain_error_pct(gain, loss):
     return 100 * (gain * (1 + loss) / 2 - 1)
 
 
-def fit(gain, anchors):
-    """{code: dG in %} from the network's gain of every code and the stage's dG at two anchor codes, which
-    come out as measured."""
-    loss = losses(gain, anchors)
-    return {code: gain_error_pct(gain[code], loss[code]) for code in gain}
+def loss_of(gain, value):
+    """Loss of the stage against the network's gain 1 + Cs/Cf, from its dG in %."""
+    return 2 * (1 + value / 100) / gain - 1
 
 
 def reference_error_pct(gain, loss):
@@ -88,62 +95,114 @@ def reference_error_pct(gain, loss):
 
 @dataclass
 class Table:
-    """The network's gain, the transients' dG (upper, lower) by code, and the fitted dG and loss of every code."""
+    """The network's gain by code, the anchor transient's dG (upper, lower), the stage's loss at each break,
+    and, when asked for, the cycle gain against output amplitude."""
 
     gain: dict
-    measured: dict
-    upper: dict
-    lower: dict
-    loss_upper: dict
-    loss_lower: dict
+    anchor: int
+    measured: tuple
+    loss_upper: float
+    loss_lower: float
+    amplitude: dict = None
+    network: dict = None
+
+    @property
+    def upper(self):
+        return {code: gain_error_pct(self.gain[code], self.loss_upper) for code in self.gain}
+
+    @property
+    def lower(self):
+        return {code: gain_error_pct(self.gain[code], self.loss_lower) for code in self.gain}
 
     def worse(self):
-        return {code: max(self.upper[code], self.lower[code], key=abs) for code in self.gain}
+        upper, lower = self.upper, self.lower
+        return {code: max(upper[code], lower[code], key=abs) for code in self.gain}
+
+    def reference(self, loss):
+        return {code: reference_error_pct(self.gain[code], loss) for code in self.gain}
 
 
-def table(setting, check=False):
-    """dG of every code at the upper and the lower break point, fitted from the anchors' transients.
-    With check, code 16 is run too and kept in measured only."""
-    codes = ANCHORS + (CHECK,) if check else ANCHORS
-    decks = [setting.deck("network", network_body(setting.vdd))]
-    decks += [setting.deck(f"stage{code}", stage_body(code, setting.root)) for code in codes]
-    texts = spice_runs.run(decks, together=True)
-    network = adc_codes.log_values(texts[0])
+def network_gain(text):
+    network = adc_codes.log_values(text)
     gain = {}
     for code in CODES:
         if f"cf_{code}" not in network or f"cs_{code}" not in network:
             raise adc_codes.MeasurementError(f"no capacitance for code {code} in the network run")
+        if network[f"cf_{code}"] <= 0:
+            raise adc_codes.MeasurementError(f"no feedback capacitance at code {code}")
         gain[code] = 1 + network[f"cs_{code}"] / network[f"cf_{code}"]
-    measured = {}
-    for code, text in zip(codes, texts[1:]):
-        values = adc_codes.log_values(text)
-        if missing := [name for name in PATHS if f"r_{name}" not in values]:
-            raise adc_codes.MeasurementError(f"no residue r_{missing[0]} at code {code}")
-        measured[code] = (adc_codes.gain_error_pct(values["r_ua"] - values["r_ub"]),
-                          adc_codes.gain_error_pct(values["r_lb"] - values["r_la"]))
-    loss = [losses(gain, {code: measured[code][side] for code in ANCHORS}) for side in (0, 1)]
-    upper, lower = ({code: gain_error_pct(gain[code], side[code]) for code in CODES} for side in loss)
-    return Table(gain, measured, upper, lower, loss[0], loss[1])
+    return gain
+
+
+def break_steps(values, code):
+    """dG (upper, lower) in % from the stored residues of the four paths."""
+    if missing := [name for name in PATHS if f"r_{name}" not in values]:
+        raise adc_codes.MeasurementError(f"no residue r_{missing[0]} at code {code}")
+    return (adc_codes.gain_error_pct(values["r_ua"] - values["r_ub"]),
+            adc_codes.gain_error_pct(values["r_lb"] - values["r_la"]))
+
+
+def amplitude_gains(values):
+    """Cycle gain change in % at 0.10 and 0.37 V of output against 0.25 V, from the first-cycle residues.
+    The pair at +-0.125 V gives the gain at 0.25 V and the offset that the one-sided paths carry."""
+    needed = [f"r1_{name}" for name in ("ua", "la", *AMPLITUDE_PATHS)]
+    if missing := [name for name in needed if name not in values]:
+        raise adc_codes.MeasurementError(f"no first-cycle residue {missing[0]}")
+    offset = (values["r1_ua"] + values["r1_la"]) / 2
+    reference = (values["r1_ua"] - values["r1_la"]) / (2 * PATHS["ua"][0])
+    if reference <= 0:
+        raise adc_codes.MeasurementError("the stage's first-cycle gain at 0.25 V is not positive")
+    changes = {250: 0.0}
+    for name, vin in AMPLITUDE_PATHS.items():
+        changes[int(name[1:])] = 100 * ((values[f"r1_{name}"] - offset) / vin / reference - 1)
+    return changes
+
+
+def table(setting, amplitude=False):
+    """dG of every code at both break points, from the network and the anchor's transient."""
+    decks = [setting.deck("network", network_body(setting.vdd)),
+             setting.deck(f"stage{ANCHOR}", stage_body(ANCHOR, setting.root, amplitude))]
+    texts = spice_runs.run(decks, together=True)
+    gain = network_gain(texts[0])
+    values = adc_codes.log_values(texts[1])
+    measured = break_steps(values, ANCHOR)
+    return Table(gain, ANCHOR, measured, loss_of(gain[ANCHOR], measured[0]), loss_of(gain[ANCHOR], measured[1]),
+                 amplitude_gains(values) if amplitude else None, adc_codes.log_values(texts[0]))
+
+
+def transient(setting, code):
+    """dG (upper, lower) in % of the stage at one code, from its own transient."""
+    text, = spice_runs.run([setting.deck(f"stage{code}_check", stage_body(code, setting.root))])
+    return break_steps(adc_codes.log_values(text), code)
+
+
+def print_table(result):
+    upper, lower = result.upper, result.lower
+    for code in CODES:
+        print(f"dg_upper_{code} = {upper[code]:.5f}")
+        print(f"dg_lower_{code} = {lower[code]:.5f}")
+    print(f"largest_step_pct = {max(adc_codes.largest_step(upper), adc_codes.largest_step(lower)):.5f}")
 
 
 def main():
     setting = spice_runs.Setting()
-    result = table(setting, check=True)
-    worse = result.worse()
-    for code in CODES:
-        print(f"dg_upper_{code} = {result.upper[code]:.5f}")
-        print(f"dg_lower_{code} = {result.lower[code]:.5f}")
-    for code, (up, down) in result.measured.items():
-        print(f"dg_transient_upper_{code} = {up:.5f}")
-        print(f"dg_transient_lower_{code} = {down:.5f}")
-    up, down = result.measured[CHECK]
-    print(f"anchor_fit_error_pct = {max(abs(result.upper[CHECK] - up), abs(result.lower[CHECK] - down)):.5f}")
-    best = adc_codes.best_code(worse)
-    print(f"best_code = {best}")
-    print(f"best_gain_error_pct = {abs(worse[best]):.5f}")
-    print(f"code16_gain_error_pct = {abs(worse[CHECK]):.5f}")
-    print(f"largest_step_pct = {max(adc_codes.largest_step(result.upper), adc_codes.largest_step(result.lower)):.5f}")
-    reference = [reference_error_pct(result.gain[best], loss[best]) for loss in (result.loss_upper, result.loss_lower)]
+    result = table(setting)
+    params = model_params.write(setting.folder / "model.params", model_params.from_table(result),
+                                f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal")
+    code = trim_procedure.choose(setting, params)
+    upper, lower = transient(setting, code)
+
+    print_table(result)
+    print(f"dg_anchor_upper_{result.anchor} = {result.measured[0]:.5f}")
+    print(f"dg_anchor_lower_{result.anchor} = {result.measured[1]:.5f}")
+    print(f"trim_code = {code}")
+    print(f"dg_transient_upper = {upper:.5f}")
+    print(f"dg_transient_lower = {lower:.5f}")
+    print(f"gain_error_pct = {max(abs(upper), abs(lower)):.5f}")
+    print(f"table_error_pct = {max(abs(result.upper[code] - upper), abs(result.lower[code] - lower)):.5f}")
+    best = adc_codes.best_code(result.worse())
+    print(f"table_best_code = {best}")
+    reference = [result.reference(loss)[code] for loss in (result.loss_upper, result.loss_lower)]
     print(f"ref_gain_error_pct = {max(reference, key=abs):.5f}")
 
 

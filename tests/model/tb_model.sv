@@ -68,9 +68,9 @@ module tb_model;
   endfunction
 
   initial begin
-    string params;
-    int trim_code, file, code, samples;
-    real start, step, amplitude;
+    string params, inputs;
+    int trim_code, file, code, samples, count;
+    real start, step, amplitude, value;
     bit sine_only;
 
     if (!$value$plusargs("params=%s", params)) $fatal(1, "no +params=PATH given");
@@ -83,6 +83,24 @@ module tb_model;
     $display("trim = %0d", trim_code);
 
     #1000.0 rst_n = 1'b1;
+
+    // listed DC inputs only, one code each
+    if ($value$plusargs("inputs=%s", inputs)) begin
+      file = $fopen(inputs, "r");
+      if (file == 0) $fatal(1, "cannot open input list %s", inputs);
+      samples = 0;
+      while (!$feof(file)) begin
+        count = $fscanf(file, "%f\n", value);
+        if (count != 1) $fatal(1, "%s line %0d is not a number", inputs, samples + 1);
+        samples++;
+        convert(value, code);
+        $display("code%0d = %0d", samples, code);
+      end
+      $fclose(file);
+      if (samples == 0) $fatal(1, "%s lists no input", inputs);
+      $display("conversions = %0d", conversions);
+      $finish(0);
+    end
 
     // code density on a slow ramp
     if (!sine_only) begin

@@ -2,49 +2,13 @@ from pathlib import Path
 
 import pytest
 
+import model_params
 import stage_deck
 import trim_table
 from adc_codes import MeasurementError
 
 # ideal network gain falling 0.13 % of 2 a code, from 2.0126 at code 0
 GAIN = {code: 2.0126 - 0.0013 * code for code in range(32)}
-
-
-def test_anchors_come_out_as_measured():
-    anchors = {0: 0.50, 31: -1.60}
-    table = trim_table.fit(GAIN, anchors)
-    assert table[0] == pytest.approx(0.50)
-    assert table[31] == pytest.approx(-1.60)
-
-
-def test_codes_between_follow_the_network():
-    # a stage with no loss of its own is the network's ideal gain at every code
-    ideal = {code: 100 * (GAIN[code] / 2 - 1) for code in (0, 31)}
-    table = trim_table.fit(GAIN, ideal)
-    assert table[16] == pytest.approx(100 * (GAIN[16] / 2 - 1))
-    assert table[16] == pytest.approx(-0.41, abs=0.005)
-
-
-def test_anchor_order_does_not_matter():
-    forward = trim_table.fit(GAIN, {0: 0.2, 31: -1.8})
-    backward = trim_table.fit(GAIN, dict(reversed(list({0: 0.2, 31: -1.8}.items()))))
-    assert forward == pytest.approx(backward)
-
-
-def test_one_anchor_is_not_enough():
-    with pytest.raises(MeasurementError):
-        trim_table.fit(GAIN, {16: 0.0})
-
-
-def test_three_anchors_are_refused():
-    with pytest.raises(MeasurementError):
-        trim_table.fit(GAIN, {0: 0.5, 16: -0.5, 31: -1.6})
-
-
-def test_reference_error_follows_the_loss():
-    # Cs = Cf with 0.7 % loss reads 0.7 % low at full scale
-    assert trim_table.reference_error_pct(2.0, -0.007) == pytest.approx(-0.7)
-    assert trim_table.reference_error_pct(2.01, 0.0) == pytest.approx(1.0)
 
 
 class Setting:
@@ -55,56 +19,118 @@ class Setting:
         return Path(name)
 
 
-def fake_runs(monkeypatch, check_dg):
-    """Network logs from GAIN with Cf = 1 pF, and stage logs at the anchors' dG, or at check_dg for code 16."""
-    anchors = {0: 0.50, 31: -1.60}
+def network_log(gain=GAIN):
+    return "".join(f"cf_{code} = 1e-12\ncs_{code} = {(gain[code] - 1) * 1e-12:.12e}\n" for code in range(32)) + "ch = 2e-12\n"
+
+
+def stage_log(upper, lower, first=None):
+    """Stored residues whose break steps are upper and lower dG in %, and first-cycle residues."""
+    text = (f"r_ua = {upper / 200}\nr_ub = {-upper / 200}\n"
+            f"r_lb = {lower / 200}\nr_la = {-lower / 200}\n")
+    for name, value in (first or {}).items():
+        text += f"r1_{name} = {value}\n"
+    return text
+
+
+def fake_runs(monkeypatch, upper, lower, first=None):
     decks = []
 
     def run(paths, workers=1, together=False):
-        assert together, "the anchors make one table and must rerun together"
-        decks.extend(path.name for path in paths)
+        assert together, "the network and the anchor make one table and must rerun together"
         assert workers == 1
-        texts = []
-        for path in paths:
-            if path.name == "network":
-                texts.append("".join(f"cf_{code} = 1e-12\ncs_{code} = {(GAIN[code] - 1) * 1e-12:.9e}\n"
-                                     for code in range(32)))
-                continue
-            code = int(path.name.removeprefix("stage"))
-            dg = check_dg if code == 16 else anchors[code]
-            step = 2 * 0.5 * dg / 100
-            texts.append(f"r_ua = {step / 2}\nr_ub = {-step / 2}\nr_lb = {step / 2}\nr_la = {-step / 2}\n")
-        return texts
+        decks.extend(path.name for path in paths)
+        return [network_log() if path.name == "network" else stage_log(upper, lower, first) for path in paths]
 
     monkeypatch.setattr(trim_table.spice_runs, "run", run)
-    monkeypatch.setattr(trim_table, "stage_body", lambda code, root: "")
+    monkeypatch.setattr(trim_table, "stage_body", lambda code, root, amplitude=False: "")
     monkeypatch.setattr(trim_table, "network_body", lambda vdd: "")
-    return decks, anchors
+    return decks
 
 
-def test_converter_table_runs_the_outer_anchors_only(monkeypatch):
-    decks, anchors = fake_runs(monkeypatch, 0.0)
+def test_anchor_comes_out_as_measured(monkeypatch):
+    decks = fake_runs(monkeypatch, 0.30, -0.10)
     result = trim_table.table(Setting())
-    assert decks == ["network", "stage0", "stage31"]
-    assert 16 not in result.measured
-    assert result.upper[0] == pytest.approx(anchors[0])
-    assert result.lower[31] == pytest.approx(anchors[31])
+    assert decks == ["network", "stage16"]
+    assert result.upper[16] == pytest.approx(0.30)
+    assert result.lower[16] == pytest.approx(-0.10)
 
 
-def test_check_code_leaves_the_fit_alone(monkeypatch):
-    decks, _ = fake_runs(monkeypatch, 0.3)
-    checked = trim_table.table(Setting(), check=True)
-    assert decks == ["network", "stage0", "stage31", "stage16"]
-    fake_runs(monkeypatch, -0.3)
-    other = trim_table.table(Setting(), check=True)
-    assert checked.measured[16] == pytest.approx((0.3, 0.3))
-    assert checked.upper == pytest.approx(other.upper)
-    assert checked.lower == pytest.approx(other.lower)
+def test_codes_follow_the_network_with_the_anchor_loss(monkeypatch):
+    # a stage with no loss of its own is the network's ideal gain at every code
+    fake_runs(monkeypatch, 100 * (GAIN[16] / 2 - 1), 100 * (GAIN[16] / 2 - 1))
+    result = trim_table.table(Setting())
+    assert result.loss_upper == pytest.approx(0.0, abs=1e-12)
+    assert result.upper[0] == pytest.approx(100 * (GAIN[0] / 2 - 1))
+    assert result.upper[31] == pytest.approx(100 * (GAIN[31] / 2 - 1))
+    assert result.upper[0] - result.upper[1] == pytest.approx(0.065)
+
+
+def test_worse_break_keeps_its_sign(monkeypatch):
+    fake_runs(monkeypatch, 0.02, -0.05)
+    assert trim_table.table(Setting()).worse()[16] == pytest.approx(-0.05)
+    fake_runs(monkeypatch, -0.05, 0.02)
+    assert trim_table.table(Setting()).worse()[16] == pytest.approx(-0.05)
+
+
+def test_reference_error_follows_the_loss():
+    # Cs = Cf with 0.7 % loss reads 0.7 % low at full scale
+    assert trim_table.reference_error_pct(2.0, -0.007) == pytest.approx(-0.7)
+    assert trim_table.reference_error_pct(2.01, 0.0) == pytest.approx(1.0)
+
+
+def test_amplitude_gains_against_a_known_stage(monkeypatch):
+    # gain 2 at 0.25 V, 0.1 % more at 0.1 V and 0.2 % less at 0.37 V, 3 mV offset on every path
+    first = {"ua": 0.25 + 0.003, "la": -0.25 + 0.003, "g100": 2 * 1.001 * 0.05 + 0.003, "g370": 2 * 0.998 * 0.185 + 0.003}
+    fake_runs(monkeypatch, 0.0, 0.0, first)
+    changes = trim_table.table(Setting(), amplitude=True).amplitude
+    assert changes[250] == 0.0
+    assert changes[100] == pytest.approx(0.1)
+    assert changes[370] == pytest.approx(-0.2)
+
+
+def test_missing_residues_fail():
+    with pytest.raises(MeasurementError):
+        trim_table.break_steps({"r_ua": 0.1, "r_ub": 0.0, "r_la": 0.0}, 16)
+    with pytest.raises(MeasurementError):
+        trim_table.amplitude_gains({"r1_ua": 0.25, "r1_la": -0.25, "r1_g100": 0.1})
+
+
+def test_garbled_network_fails():
+    with pytest.raises(MeasurementError):
+        trim_table.network_gain(network_log().replace("cs_7 =", "cs_7 :"))
+    with pytest.raises(MeasurementError):
+        trim_table.network_gain(network_log().replace("cf_3 = 1e-12", "cf_3 = 0"))
+
+
+def test_model_parameters_carry_the_table(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 0.30, -0.10)
+    result = trim_table.table(Setting())
+    values = model_params.from_table(result, threshold_h=0.13)
+    assert values["dg_upper_16"] == pytest.approx(0.30)
+    assert values["dg_lower_16"] == pytest.approx(-0.10)
+    assert values["dg_upper_0"] > values["dg_upper_31"]
+    assert values["threshold_h"] == 0.13 and values["threshold_l"] == -0.125
+    text = model_params.write(tmp_path / "p", values, "test").read_text()
+    assert "seed = 1\n" in text and "dg_lower_31 = " in text
+    with pytest.raises(MeasurementError):
+        model_params.from_table(result, threshold=0.1)
+    with pytest.raises(MeasurementError):
+        model_params.write(tmp_path / "q", {**values, "noise_cycle": float("nan")}, "test")
+
+
+def test_sampled_noise_is_kt_over_c():
+    # 2 pF a side at 300 K: 64.4 uV differential
+    assert model_params.sampled_noise(2e-12, 300) == pytest.approx(64.4e-6, rel=1e-3)
+    assert model_params.sampled_noise(1e-12, 300) == pytest.approx(64.4e-6 * 2 ** 0.5, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        model_params.sampled_noise(0.0, 300)
 
 
 def test_decks_run_on_one_thread():
-    stage = trim_table.stage_body(0, Path("/nonexistent")).splitlines()
+    stage = trim_table.stage_body(16, Path("/nonexistent"), amplitude=True).splitlines()
     assert stage_deck.STAGE_OPTIONS in stage
     assert stage[stage.index(".control") + 1] == "set num_threads=1"
+    assert any(line.startswith("meas tran r1_g370 ") for line in stage)
     network = trim_table.network_body(1.2).splitlines()
     assert network[network.index(".control") + 1] == "set num_threads=1"
+    assert any("residue_core" in line for line in network)
