@@ -18,6 +18,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
 include mk/logic.mk
+include mk/trim.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
