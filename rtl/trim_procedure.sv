@@ -10,6 +10,7 @@ module trim_procedure #(
     parameter real VREF = 0.5,
     parameter real STEP_PCT = 0.065,
     parameter real JUMP_LSB_PER_PCT = -2.29,
+    parameter real TARGET_LSB = 0.02,
     parameter int STALL_PERIODS = 30
 ) (
     input  logic       phi1,
@@ -35,7 +36,6 @@ module trim_procedure #(
   // fine ramp, distances from the break in LSB
   localparam real FAR_LSB = 20.0;
   localparam int CLUSTER = 64;
-  localparam real TARGET_LSB = 0.02;
   localparam real DECIDED_SIGMAS = 4.0;
   localparam int MAX_PASSES = 400;
 
