@@ -19,6 +19,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 include mk/logic.mk
 include mk/model.mk
+include mk/trim.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
