@@ -4,7 +4,9 @@
 CROSSINGS_OUT := build/signoff/crossings
 OVERLAP_OUT := build/signoff/overlap
 
-.PHONY: crossings overlap
+.PHONY: crossings overlap mismatch
+
+MISMATCH_OUT := build/signoff/mismatch
 
 # two ngspice processes at a time, each on one thread
 crossings: build
@@ -14,3 +16,8 @@ crossings: build
 overlap: build
 	signoff run margins/overlap.toml --only spec -j 2 --out $(OVERLAP_OUT); status=$$?; \
 	  cat $(OVERLAP_OUT)/spec/table.md; exit $$status
+
+# four fixed-seed mismatch samples of the whole converter after trim, at tt
+mismatch: build
+	signoff run margins/mismatch.toml --only spec -j 2 --out $(MISMATCH_OUT); status=$$?; \
+	  cat $(MISMATCH_OUT)/spec/table.md; exit $$status

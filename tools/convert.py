@@ -36,20 +36,8 @@ def model_codes(setting, params, code, inputs):
     return [int(values[f"code{index}"]) for index in range(1, len(inputs) + 1)]
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, help="trim code; without it, the code that the trim procedure chooses")
-    code = parser.parse_args().code
-    setting = spice_runs.Setting()
-    params = None
-    if code is None:
-        # the transistor runs are noiseless, so the model runs without noise too
-        params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting)),
-                                    f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal, no noise")
-        code = trim_procedure.choose(setting, params)
-    print(f"trim_code = {code}")
-
-    inputs = adc_codes.dc_inputs()
+def transistor_codes(setting, inputs, code):
+    """Codes of the whole converter on transistors, and each process's supply current."""
     groups = [inputs[start:start + GROUP] for start in range(0, len(inputs), GROUP)]
     include = setting.root / "spice" / "shortcycle_adc.spice"
     model = setting.logic_model()
@@ -59,6 +47,29 @@ def main():
     for group, text in zip(groups, spice_runs.run(decks)):
         codes += adc_codes.codes_from_log(text, len(group), setting.vdd)
         currents.append(adc_codes.log_values(text).get("supply_current_ua", float("nan")))
+    return codes, currents
+
+
+def procedure_code(setting):
+    """The trim procedure's code on the model of this corner's stage, and the parameter file it used."""
+    # the transistor runs are noiseless, so the model runs without noise too
+    params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting)),
+                                f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal, no noise")
+    return trim_procedure.choose(setting, params), params
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, help="trim code; without it, the code that the trim procedure chooses")
+    code = parser.parse_args().code
+    setting = spice_runs.Setting()
+    params = None
+    if code is None:
+        code, params = procedure_code(setting)
+    print(f"trim_code = {code}")
+
+    inputs = adc_codes.dc_inputs()
+    codes, currents = transistor_codes(setting, inputs, code)
     for index, (vin, found) in enumerate(zip(inputs, codes), 1):
         print(f"code{index} = {found}")
         print(f"ideal{index} = {adc_codes.ideal_code(vin)}")

@@ -18,13 +18,15 @@ def sample_time(index):
 
 def body(inputs, trim, logic_model, include):
     """Deck text after the title: the macro, its bench sources, the run and the printed bit voltages."""
-    # Whole conversions at reltol 1e-3: the codes need about 0.1 LSB, and 1e-4 costs 1.6 times the CPU.
+    # Whole conversions run at a loose reltol: the codes need about 0.1 LSB, and 1e-4 cost 1.6 times the CPU of 1e-3.
     # Trapezoidal integration saved a fifth of that but stopped a deck on the extracted stage at ss_cold with
     # a timestep too small, and so did a chgtol of 1e-13. The KLU solver saved 5 % of the CPU of a deck of two
     # conversions at ss_cold, with every bit the same. A current tolerance of 100 pA (the default is 1 pA)
     # took 13 % less CPU on the same deck, with the same codes and the supply current within 1 nA. A chgtol of
     # 1e-12 took a third of the time points but stopped both decks tried, 24 ns after a rise of phi1.
-    lines = [".option reltol=1e-3 abstol=1e-10 rshunt=1e12 klu",
+    # reltol 2e-3 took 18 % fewer Newton iterations at tt and 14 % fewer at ss_cold on a deck of two
+    # conversions, with every bit and the supply current to 10 nA the same as at 1e-3.
+    lines = [".option reltol=2e-3 abstol=1e-10 rshunt=1e12 klu",
              f".include {include}",
              f".model shortcycle_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_model}\"]",
              ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",

@@ -66,10 +66,15 @@ def with_fallback(text, options):
 
 
 def _ngspice(deck):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
-    return done.returncode, log.read_text(errors="replace")
+    """ngspice's notes on stderr can land inside a printed line when both streams share a file
+    ("cs_13 = 1.0207Note: Starting dynamic gmin stepping"), so the streams are kept apart and stderr is
+    appended after stdout."""
+    log, errors = deck.with_suffix(".log"), deck.with_suffix(".err")
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
+    log.write_text(text)
+    return done.returncode, text
 
 
 def _checked(deck, code, text):

@@ -86,3 +86,13 @@ def test_best_code_in_both_orders():
 def test_log_values_skip_words():
     values = adc_codes.log_values("error_mv = 0.12\nnote = failed\n  kick_mv = 3e-2\n")
     assert values == {"error_mv": 0.12, "kick_mv": 0.03}
+
+
+def test_endpoint_figures():
+    import endpoints
+
+    assert endpoints.figures([51, 512, 972]) == {"offset_lsb": 0, "gain_error_pct": 0.0}
+    low = endpoints.figures([52, 514, 972])
+    assert low["offset_lsb"] == 2 and low["gain_error_pct"] == pytest.approx(-100 / 921)
+    # swapped ends read as a negative gain, never as a small error
+    assert endpoints.figures([972, 512, 51])["gain_error_pct"] == pytest.approx(-200)
