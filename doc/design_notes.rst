@@ -282,21 +282,42 @@ Layout
 
 With the series capacitor of the trim network far from its trim row, the series node carried 179 fF,
 which would have shrunk the trim range to about ±0.5 %. The series capacitor now sits in the array row
-next to its trim row and the node carries 28.7 fF, most of it to vss, with 4.1 fF to the bit 4 track.
+next to its trim row and the node carries 28.1 fF, most of it to vss, with 4.1 fF to the units of bit 4.
 
 A 1.14 um square trim unit is 1.2996 um2, under the 1.30 um2 minimum of MIM.f, so the unit is drawn
 1.15 um long (0.9 % more capacitance, inside the 1 % that LVS allows). After the CMFB capacitors grew to
 18.26 um and 9.13 um, the TM1 tab of their top plates came out 1.635 um wide, under TM1.a, because its
 centre fell off the 5 nm grid and each edge snapped on its own. The script now snaps the centre first.
 
-The trim units' bottom-plate tracks couple about 0.24 fF a unit and 0.25 fF a bit to the series node, so
-bit 0 is about 30 % heavy and the largest trim step is about 1.16 times the mean. xp couples 22.3 fF to sb
-and 21.9 fF to out, which nearly balance. outn carries about 70 fF more wiring capacitance than outp.
+xp couples 22.3 fF to sb and 21.9 fF to out, which nearly balance. outn carries about 70 fF more wiring
+capacitance than outp.
 
 The loop bench's operating point with all its configurations in one circuit never converged on the
 extracted stage. The latch gates float in phi1 and are now pinned to vcmi at DC by 1 GH inductors, the OTA
 inputs follow the outputs in reset through an E source and 1 GH, and the bench runs one configuration at a
 time.
+
+Uneven trim steps on the drawn stage
+------------------------------------
+
+The trim table's network deck (AC, tt) on the extracted stage gave dG steps from 0.0386 % at the bit-4
+step (code 15 to 16) to 0.0747 % at code 0 to 1, each bit at a level of its own, where the schematic
+stage falls smoothly from 0.0679 % to 0.0628 %. Each bit's switched node coupled 0.59, 0.79, 1.22, 2.18
+and 4.11 fF to the series node, which is about 0.24 fF a unit plus about 0.3 fF a bit. The part per bit
+made the small bits heavy.
+
+It came from the bit tracks, which ran in Metal4 1.77 to 4.97 um from the row centre beside the TopMetal1
+strip of the top plates, each with fringe coupling to the strip along its whole length. In Magic
+extractions with the tracks moved out, that part shrank with distance and was gone once the nearest track
+lay beyond the extractor's 8 um fringe halo. The tracks now start 9.77 um out. Two small terms were left
+and are fixed too. The series node's drop beside the centre unit added 0.03 fF to bit 0, so it now sits
+between a bit-3 and a bit-4 unit, over the bit-4 plate only. The bit-4 units at the row ends saw less of
+the strip, which now goes on 1 um past them.
+
+The coupling is now 0.256, 0.507, 1.014, 2.050 and 4.059 fF, and the same deck gives steps from 0.0658 %
+at code 0 down to 0.0609 %, falling with the code because dG goes with 1/Cf². The bit-4 step (0.0626 %)
+lies about 1 % under its neighbours. The cell's size is unchanged, and the series node carries 28.1 fF
+against 28.7 fF before.
 
 
 Hold and reset margins short at the slow corner

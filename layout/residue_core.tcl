@@ -646,7 +646,10 @@ via 5 [expr {[X 26] + 3.5}] [Y 0]
 via 4 [expr {[X 26] + 3.5}] [expr {[Y 0] - 1.3}]
 track vss m4 [expr {[Y 0] - 1.3}] [expr {[X 26] + 3.5}]
 
-# trim rows: p side above the array, n side below, tabs and tracks away from it
+# trim rows: p side above the array, n side below, tabs and tracks away from it.
+# The bit tracks start 9.77 um out, more than the extractor's 8 um fringe halo from the series
+# strip. A track next to the strip couples about 0.3 fF to it whatever its bit's unit count,
+# which makes the small bits heavy.
 set trimcell [capcell $cap(trim) $cap(trim_length)]
 foreach side {p n} dir {1 -1} {
     set yr [expr {$side eq "p" ? [Y 17] + 6.6 : [Y 0] - 6.6}]
@@ -663,18 +666,27 @@ foreach side {p n} dir {1 -1} {
             continue
         }
         if {$previous ne ""} { rect m6 $previous [expr {$yr - 0.82}] $x [expr {$yr + 0.82}] }
+
+        # The strip goes on 1 um past each end unit, so these bit-4 units see nearly as much of
+        # it as the others. That leaves 1.68 um to the dummy's strap (TM1.b is 1.64 um).
+        if {$k == 1} { rect m6 [expr {$x - 1.0}] [expr {$yr - 0.82}] $x [expr {$yr + 0.82}] }
+        if {$k == 31} { rect m6 $x [expr {$yr - 0.82}] [expr {$x + 1.0}] [expr {$yr + 0.82}] }
         set previous $x
-        set yt [expr {$yr + $dir * (1.77 + $bit * 0.8)}]
+
+        set yt [expr {$yr + $dir * (9.77 + $bit * 0.8)}]
         vwire m5 $x [expr {$yr + $dir * 1.0}] [expr {$yt + $dir * 0.3}] 0.6
         via 4 $x $yt
         track u$side$bit m4 $yt $x
     }
 
-    # Series node: the joined top plates drop to Metal3 from the gap beside the centre unit,
-    # then run along a gap between columns to the joined Cser plates, with the bleed transistor
-    # on the way. A drop over the centre unit's own bottom plate adds about 0.5 fF to bit 0.
-    set yp [expr {$yring + $dir * 4.2}]
-    set xd [expr {[X 13] - $dir * 1.75}]
+    # Series node: the joined top plates drop to Metal3 from the gap between a bit-3 and a bit-4
+    # unit, then run along a gap between columns to the joined Cser plates, with the bleed
+    # transistor on the way. The drop couples a few hundredths of a fF into its neighbours,
+    # which bit 0 beside the centre unit cannot absorb, so it sits 0.24 um off the gap's centre
+    # and overlaps the bit-4 plate only. At 4.4 um from the ring its Metal4 pad clears the
+    # bleed's vcm track on the n side.
+    set yp [expr {$yring + $dir * 4.4}]
+    set xd [expr {[X 13] - $dir * 5.01}]
     vwire m6 $xd $yr [expr {$yp - $dir * 0.82}] 1.64
     stack 3 6 $xd $yp
     set xs [expr {[X 13] + $dir * -2.8}]
