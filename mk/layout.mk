@@ -14,6 +14,7 @@ extracted: build/extracted/residue_core_merged.spice
 # script that stops early leaves no file behind.
 build/layout/residue_core.gds: layout/residue_core.tcl
 	@rm -rf build/layout
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout.log 2>&1 < /dev/null
 	@grep -q '^residue_core: ' build/layout.log || { cat build/layout.log >&2; echo "layout script stopped early" >&2; exit 1; }
 	@test -s $@ || { echo "layout script wrote no GDS" >&2; exit 1; }
