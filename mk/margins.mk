@@ -21,3 +21,10 @@ overlap: build
 mismatch: build
 	signoff run margins/mismatch.toml --only spec -j 2 --out $(MISMATCH_OUT); status=$$?; \
 	  cat $(MISMATCH_OUT)/spec/table.md; exit $$status
+
+# datasheet plot of the amplify-phase settling at one corner, e.g. make settle-plot CORNER=ss_cold
+PLOTS_OUT := build/signoff/plots
+
+.PHONY: settle-plot
+settle-plot: netlist extracted
+	DATASHEET_PLOTS=1 signoff sim margins/plots.toml settleplot --corner $(CORNER) --out $(PLOTS_OUT)
