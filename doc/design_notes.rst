@@ -365,3 +365,61 @@ Newton iterations, and in CI also the transient fallback, which voided every fig
 bench held two more copies of the stage for the open-loop gain at four output levels. Without them the
 two loop copies converge at every corner with no fallback, in about 30 s of CPU instead of 876 s of wall
 time at ss_cold. The gain against output level is left to the model bench, which needs it.
+
+Figures read through ngspice's notes
+------------------------------------
+
+The first network run under signoff stopped with "no capacitance for code 13". ngspice had written
+"Note: Starting dynamic gmin stepping" to stderr in the middle of the printed line
+"cs_13 = 1.0207...", because both streams went to one file and stdout is buffered. Command benches now
+keep the two streams in separate files and append stderr after stdout.
+
+CPU of the dG tables with a model bench
+---------------------------------------
+
+With the model bench, trim, convert and model each build a dG table at every corner. From the anchors
+at codes 0 and 31 that is six stage transients a corner, and an estimate from the CI run of d879939 put
+the whole run near 230 CPU-minutes. The stage's loss moved by only 0.01 to 0.03 % between codes 0 and 31
+in that run (tt 0.063 to 0.087 %, ss_cold 0.192 to 0.203 %), so the table now takes one anchor transient
+at code 16 and holds its loss for every code. At tt (signoff sim of the four benches on commit 9f6edbb)
+the table was 0.0007 % from the stage's own transient at the chosen code 17.
+
+Whole-converter decks moved from reltol 1e-3 to 2e-3. On a deck of two conversions (inputs -0.037 and
+0.0615 V, code 16) the Newton iterations fell by 18 % at tt and 14 % at ss_cold, with every bit the same
+and the supply current within 10 nA. A deck that stops with a timestep too small still reruns at 3e-4 and
+then 1e-4.
+
+Code jump at a first-cycle break
+--------------------------------
+
+The trim procedure's calibration against the model (make trim-calibration) reads a code jump of
+-2.29 LSB for 1 % of dG, between -2.06 and -2.59 with the thresholds moved by up to 60 mV. The two-cycle
+step of 2 Vref dG, referred to the input through two cycles of gain 2, is Vref dG/2, which is 256 dG
+codes. The figure of about 512 dG LSB refers the same step through one cycle only. An estimate known to
+0.02 LSB therefore holds dG to about 0.0087 %, and the gain budget keeps its margin because the largest
+step is 0.066 % and the table's error is a thousandth of a percent.
+
+The model's noise and settling
+------------------------------
+
+ngspice's devices are silent in a transient, so the model bench estimates the noise. .noise of the
+stage with its loop closed (the loop bench's stage configuration) gives 145 uV rms differential at the
+output in amplify and 107 uV in hold at tt. kT/C of Ch, and of Cs and Cf referred to the output, are
+added in power. The latch noise is the kT/C that its reset leaves on the gates, because .noise has no
+meaning at a regenerating latch. The model's settling term stays at zero on the drawn stage: the anchor's
+dG comes from whole transients, so the part of a step left at the end of the amplify phase is already in
+the table.
+
+A loop-gain crossover for a settling estimate was tried with a single series voltage at the OTA output
+(Middlebrook's injection). The ratio across the source was still 13 at 100 MHz, because the OTA's output
+impedance is not small against the network's, so it was dropped.
+
+The second planted circuit fault
+--------------------------------
+
+The fault sizes the trim unit 1.41 um wide instead of 1.14 um in the schematic and in the layout alike,
+so LVS matches. The network bench's largest step rises from 0.0657 % to 0.0735 % at tt, over the 0.07 %
+row. The same patch moves the model: at tt (signoff sim of the model bench on a patched copy of commit
+9f6edbb) the procedure chose code 15 instead of 17, and the model's DNL after trim rose from 0.125 to
+0.133 LSB and its INL from 0.105 to 0.123 LSB. The fault is aimed at the network bench, an AC run of a few
+seconds at each corner, rather than at the trim or model benches.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases through it by reading and arithmetic, and reported
 only faults they could show with a failing case. A second reading of the plan and the specification later
-added five more cases (R10 to R14), and a review of the first cut on transistors added seven (R15 to R21). Every case below changed the plan or the design unless the fix column
-says otherwise, and no limit of the specification was eased.
+added five more cases (R10 to R14), and a review of the first cut on transistors added seven (R15 to R21).
+The drawn stage, the model and the trim procedure brought three more (R22 to R24). Every case below changed
+the plan or the design unless the fix column says otherwise, and no limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +49,8 @@ says otherwise, and no limit of the specification was eased.
      - major
      - After the bisection the procedure measures both codes beside the sign change and keeps the smaller
        |dG|, with enough conversions for 0.02 LSB on each discontinuity.
-     - Not built yet. The trim procedure and its trimtest cases belong to a later stage and are listed in
-       signoff/pending.
+     - trimtest bench (the four crossing cases of R18, own row trim_crossing_residual at most 0.5 steps)
+       and gain_error_trimmed on the stage at the chosen code, at every corner.
    * - R5
      - A 66 dB gain floor lets the per-cycle finite-gain error reach 0.17 %, so its change across the swing
        can exceed the 0.07 % that the budget assumed. At ss_hot the weak-inversion stacks lose most of their
@@ -59,8 +60,8 @@ says otherwise, and no limit of the specification was eased.
        dG is taken from the break-point residue step, headroom is checked at ss_cold and ss_hot, and the model
        carries the gain at three amplitudes. Sampling the input on Cs and Cf to keep full scale off the OTA
        was not adopted, because residues reach ±Vref for full-scale inputs anyway.
-     - loop bench prints the DC gain at 0.1, 0.25, 0.37 and 0.5 V at every corner. The model part is not
-       built yet.
+     - loop bench prints the DC gain at 0.1, 0.25, 0.37 and 0.5 V at every corner. The model bench takes
+       the cycle gain at 0.1, 0.25 and 0.37 V of output from the stage's first-cycle residues.
    * - R6
      - The convert bench at ss_cold, as one serial run, was estimated at 28 CPU-minutes and the whole CI
        run at 45 minutes on 8 cores.
@@ -73,7 +74,8 @@ says otherwise, and no limit of the specification was eased.
        SNR is 57.8 dB before distortion.
      - minor (stretch row)
      - Ch = 2 pF, Cs = Cf = 1 pF, OTA current about 120 uA, noise budget 200 uV with the OTA's noise factor.
-     - Not built yet. The model's sndr row with noise from .noise at 85 C belongs to the model stage.
+     - model bench, stretch row sndr at every corner, with the noise from .noise of the stage and kT/C,
+       printed as an estimate.
    * - R8
      - A pin clock whose phases touch or overlap by 1 ns cleared the decision latches while phi2 was still
        high, so every code read 511.
@@ -95,22 +97,23 @@ says otherwise, and no limit of the specification was eased.
      - major
      - dG is taken from the residue after two cycles, between the decision pairs (0, +1) and (+1, -1), and
        the mirrored pair at the lower break point. That step equals 2 Vref dG.
-     - trim bench (both break points, all 32 codes). The model's separate cycle and reference gains are not
-       built yet.
+     - trim bench (both break points, all 32 codes). The model carries separate cycle and reference gains
+       for every code at both break points.
    * - R11
      - Enables for phi1 switches changed after phi2 fell, leaving only the non-overlap gap for a routed path.
        An 8 ns path at the slow corner would tie Ch's plate to vcmi for 2 ns into P1.
      - major
      - phi1 enables change when phi2 rises and phi2 enables when phi1 rises, leaving about 300 ns.
      - logic bench check that hold and shift_h never move while phi1 is high, nor amp while phi2 is high.
-       The flow's output constraints are not built yet.
+       The flow's constraints hold hold and shift_h to arrive 30 ns before phi1 rises and amp 30 ns before
+       phi2 rises (flow bench, slow and fast corners with a 5 % derate).
    * - R12
      - A trim ramp of ±10 mV about 125 mV misses the first-cycle break of a chip whose latch thresholds sit
        at ±150 mV, and sees only later breaks 16 times smaller.
      - major
      - The procedure must locate each break by sweeping 125 ± 65 mV on both sides at codes 0 and 31, centre
        the fine ramp there and fail if none is found. trimtest repeats with thresholds moved by ±60 mV.
-     - Not built yet. Listed in signoff/pending with the trim procedure.
+     - trimtest bench with the thresholds moved by +60 mV and -60 mV (trim_recovery).
    * - R13
      - Settling measured at the OTA output can pass while the residue stored on Ch is three times worse,
        because Ch reaches the output and vcmi through two switches.
@@ -143,9 +146,9 @@ says otherwise, and no limit of the specification was eased.
        in three benches at every corner, about 480 CPU-minutes against the 200 that a 2-core machine can
        finish inside CI's limit.
      - critical
-     - A budget per bench in the plan. Conversions run at reltol 1e-3 on one thread each and stop once the
-       last code is read, the dG table comes from the anchor codes 0 and 31 only, and the planted latch
-       fault is aimed at the own one-sample row threshold_nominal.
+     - A budget per bench in the plan. Conversions run at a loose tolerance on one thread each and stop once
+       the last code is read, the dG table comes from anchor transients only (now a single one, R23), and
+       the planted latch fault is aimed at the own one-sample row threshold_nominal.
      - CPU time of every bench at ss_cold and the wall time of the whole CI run, in the README.
    * - R17
      - The threshold bench reset the latch gates to an ideal 0.5 V behind 10 kOhm, while the converter
@@ -162,7 +165,9 @@ says otherwise, and no limit of the specification was eased.
      - major
      - trimtest adds the four crossing cases of R4 and prints the residual at the chosen code in steps.
        trim_truncated is 1 only when every truncated stream is rejected and the whole one is accepted.
-     - Not built yet. The trim procedure and trimtest come with the model and stand in signoff/pending.
+     - trimtest bench (trim_recovery, trim_truncated and the own row trim_crossing_residual). A copy of
+       the procedure without the neighbour comparison left 0.90 steps and one without the stream check
+       gave truncated_rejected = 0 (runs outside CI, design notes).
    * - R19
      - The dG table scales the capnet AC ratio by a loss fitted between codes 0 and 31. It missed the
        transient at code 16 by 0.014 to 0.020 %, and after the drawing the AC run would still use the
@@ -170,8 +175,8 @@ says otherwise, and no limit of the specification was eased.
      - major
      - AC capacitances from the extracted stage, the table's error at the chosen code as a row of our own
        (at most 0.02 %), and trim_largest_step tightened to 0.07 %.
-     - Not built yet. The trim bench prints the fit's error at code 16 (anchor_fit_error_pct) today, and
-       the row comes with the trim procedure.
+     - trim bench, own row trim_table_error (at most 0.02 %) against the stage's transient at the chosen
+       code, and network bench, trim_largest_step at 0.07 %, both on the extracted stage at every corner.
    * - R20
      - No bench saw the hold phase settle. The settle deck held vin = 0, and its long path stretched only
        the amplify phase, so a hold error cancelled. At 0.465 V input the hold steps the output by 0.465 V
@@ -188,3 +193,30 @@ says otherwise, and no limit of the specification was eased.
      - Keep the stage's loss small at every corner, and print the reference gain error of the chosen code
        beside its dG.
      - trim bench (ref_gain_error_pct) and convert at every corner.
+   * - R22
+     - On the extracted stage the trim steps ran from 0.0747 % (every bit-0 step) down to 0.0386 % (15 to
+       16), against an even 0.0665 % on the schematic. Each bit's Metal4 track coupled about 0.3 fF to the
+       series node's strip whatever its unit count, so the small bits were too heavy. The largest step
+       broke the 0.07 % of R19.
+     - major
+     - The bit tracks run more than 8 um from the strip and the series node's drop overlaps only a bit-4
+       plate. The steps now run from 0.0658 % to 0.0609 % (network bench, tt).
+     - network bench (trim_largest_step and the own row trim_monotonic) at every corner, and the planted
+       fault trim_unit_size, which the largest step catches.
+   * - R23
+     - With the model bench, three benches build a dG table at every corner. With the anchors at codes 0
+       and 31 that is six stage transients a corner and about 230 CPU-minutes for a whole run.
+     - critical
+     - One anchor transient at code 16, whose loss is held for every code. Across the codes the stage's loss
+       moved by 0.01 to 0.03 % between codes 0 and 31 (CI run of d879939), so near the trim point the
+       table stays within a few thousandths of a percent. The trim bench checks it against the stage's own
+       transient at the chosen code.
+     - trim bench, own row trim_table_error at every corner, and the CPU time of every bench in the README.
+   * - R24
+     - The code jump at a first-cycle break is 2.3 LSB for 1 % of dG (the two-cycle step of 2 Vref dG is
+       256 dG codes, not 512 dG), so an estimate known to 0.02 LSB holds dG to 0.0087 %, not the 0.004 %
+       of the R19 budget.
+     - minor
+     - None to the procedure, whose count stays at 0.02 LSB per jump. Half the largest step (0.033 %), the
+       table's error and 0.0087 % still stay under 0.06 %.
+     - trim bench (gain_error_trimmed and trim_table_error at every corner).
