@@ -404,7 +404,7 @@ The model's noise and settling
 
 ngspice's devices are silent in a transient, so the model bench estimates the noise. .noise of the
 stage with its loop closed (the loop bench's stage configuration) gives 145 uV rms differential at the
-output in amplify and 107 uV in hold at tt. kT/C of Ch, and of Cs and Cf referred to the output, are
+output in amplify and 107 uV in hold at tt (a hand run of the model bench's noise deck). kT/C of Ch, and of Cs and Cf referred to the output, are
 added in power. The latch noise is the kT/C that its reset leaves on the gates, because .noise has no
 meaning at a regenerating latch. The model's settling term stays at zero on the drawn stage: the anchor's
 dG comes from whole transients, so the part of a step left at the end of the amplify phase is already in
