@@ -53,7 +53,7 @@ def transistor_codes(setting, inputs, code):
 def procedure_code(setting):
     """The trim procedure's code on the model of this corner's stage, and the parameter file it used."""
     # the transistor runs are noiseless, so the model runs without noise too
-    params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting)),
+    params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting, pairs=trim_table.UPPER)),
                                 f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal, no noise")
     return trim_procedure.choose(setting, params), params
 

@@ -94,7 +94,7 @@ def icarus(setting, params, trim, name):
 def main():
     setting = spice_runs.Setting()
     kelvin = setting.temp + 273.15
-    result = trim_table.table(setting, amplitude=True)
+    result = trim_table.table(setting, amplitude=True, pairs=trim_table.UPPER)
     threshold_text, noise_text = spice_runs.run([setting.deck("threshold", threshold_body(setting.root)),
                                                  setting.deck("noise", noise_body(setting.root))])
     values = {**adc_codes.log_values(threshold_text), **adc_codes.log_values(noise_text), **result.network}

@@ -27,22 +27,32 @@ ANCHOR = 16
 FREQUENCY = 1e6
 
 
-def stage_body(code, root, amplitude=False):
+# The upper break's pair alone, for the tables of the convert and model benches: the lower break is its
+# mirror in the differential stage, and the trim bench's runs of both pairs at every corner stayed within
+# 0.002 % of each other (CI runs of d879939 and 31703b9).
+UPPER = ("ua", "ub")
+
+
+def stage_body(code, root, amplitude=False, pairs=tuple(PATHS)):
+    """The paths of the break-point pairs, and with amplitude the paths for the gain against output
+    amplitude, which need la for the offset."""
     lines = stage_deck.common(str(root / "spice" / "shortcycle_adc.spice"), code)
-    for name, (vin, decisions) in PATHS.items():
+    steps = [name for name in PATHS if name in pairs or amplitude and name == "la"]
+    for name in steps:
+        vin, decisions = PATHS[name]
         lines += stage_deck.path(name, vin, decisions)
-    first = {}
+    first = []
     if amplitude:
         for name, vin in AMPLITUDE_PATHS.items():
             lines += stage_deck.path(name, vin, [0])
-        first = {name: name for name in ("ua", "la", *AMPLITUDE_PATHS)}
-    names = list(PATHS) + list(AMPLITUDE_PATHS if amplitude else [])
+        first = ["ua", "la", *AMPLITUDE_PATHS]
+    names = steps + list(AMPLITUDE_PATHS if amplitude else [])
     read = stage_deck.read_time(2)
     saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in names)
     lines += [stage_deck.STAGE_OPTIONS, ".control", "set num_threads=1", f"save {saves}", f"tran 5n {read + 20e-9:.7g} uic"]
     for name in names:
         lines.append(f"let stored_{name} = {stage_deck.residue_expression(name)[0]}")
-    for name in PATHS:
+    for name in steps:
         lines.append(f"meas tran r_{name} find stored_{name} at={read:.7g}")
     for name in first:
         lines.append(f"meas tran r1_{name} find stored_{name} at={stage_deck.read_time(1):.7g}")
@@ -134,12 +144,15 @@ def network_gain(text):
     return gain
 
 
-def break_steps(values, code):
-    """dG (upper, lower) in % from the stored residues of the four paths."""
-    if missing := [name for name in PATHS if f"r_{name}" not in values]:
+def break_steps(values, code, pairs=tuple(PATHS)):
+    """dG (upper, lower) in % from the stored residues; with the upper pair alone, the lower break is
+    taken as its mirror."""
+    if missing := [name for name in pairs if f"r_{name}" not in values]:
         raise adc_codes.MeasurementError(f"no residue r_{missing[0]} at code {code}")
-    return (adc_codes.gain_error_pct(values["r_ua"] - values["r_ub"]),
-            adc_codes.gain_error_pct(values["r_lb"] - values["r_la"]))
+    upper = adc_codes.gain_error_pct(values["r_ua"] - values["r_ub"])
+    if "lb" not in pairs:
+        return upper, upper
+    return upper, adc_codes.gain_error_pct(values["r_lb"] - values["r_la"])
 
 
 def amplitude_gains(values):
@@ -158,14 +171,14 @@ def amplitude_gains(values):
     return changes
 
 
-def table(setting, amplitude=False):
+def table(setting, amplitude=False, pairs=tuple(PATHS)):
     """dG of every code at both break points, from the network and the anchor's transient."""
     decks = [setting.deck("network", network_body(setting.vdd)),
-             setting.deck(f"stage{ANCHOR}", stage_body(ANCHOR, setting.root, amplitude))]
+             setting.deck(f"stage{ANCHOR}", stage_body(ANCHOR, setting.root, amplitude, pairs))]
     texts = spice_runs.run(decks, together=True)
     gain = network_gain(texts[0])
     values = adc_codes.log_values(texts[1])
-    measured = break_steps(values, ANCHOR)
+    measured = break_steps(values, ANCHOR, pairs)
     return Table(gain, ANCHOR, measured, loss_of(gain[ANCHOR], measured[0]), loss_of(gain[ANCHOR], measured[1]),
                  amplitude_gains(values) if amplitude else None, adc_codes.log_values(texts[0]))
 

@@ -42,7 +42,7 @@ def fake_runs(monkeypatch, upper, lower, first=None):
         return [network_log() if path.name == "network" else stage_log(upper, lower, first) for path in paths]
 
     monkeypatch.setattr(trim_table.spice_runs, "run", run)
-    monkeypatch.setattr(trim_table, "stage_body", lambda code, root, amplitude=False: "")
+    monkeypatch.setattr(trim_table, "stage_body", lambda code, root, amplitude=False, pairs=(): "")
     monkeypatch.setattr(trim_table, "network_body", lambda vdd: "")
     return decks
 
@@ -134,3 +134,21 @@ def test_decks_run_on_one_thread():
     network = trim_table.network_body(1.2).splitlines()
     assert network[network.index(".control") + 1] == "set num_threads=1"
     assert any("residue_core" in line for line in network)
+
+
+def test_upper_pair_alone_mirrors_the_lower_break(monkeypatch):
+    fake_runs(monkeypatch, 0.30, -0.10)
+    result = trim_table.table(Setting(), pairs=trim_table.UPPER)
+    assert result.measured == pytest.approx((0.30, 0.30))
+    assert trim_table.break_steps({"r_ua": 0.001, "r_ub": -0.001}, 16, trim_table.UPPER) == pytest.approx((0.2, 0.2))
+    with pytest.raises(MeasurementError):
+        trim_table.break_steps({"r_ua": 0.001}, 16, trim_table.UPPER)
+
+
+def test_upper_pair_deck_has_no_lower_paths():
+    stage = trim_table.stage_body(16, Path("/nonexistent"), pairs=trim_table.UPPER)
+    assert "xua " in stage and "xub " in stage
+    assert "xla " not in stage and "xlb " not in stage
+    # the amplitude paths need la for the offset, never lb
+    amplitude = trim_table.stage_body(16, Path("/nonexistent"), amplitude=True, pairs=trim_table.UPPER)
+    assert "xla " in amplitude and "xlb " not in amplitude and "meas tran r_lb" not in amplitude
