@@ -51,20 +51,23 @@ sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the eight DC inputs on transistors at tt, trim code 16, each code against ideal
+# signoff sim prints a bench's figures on one shortened line, so each target reads the bench's own log
 typ: build
-	signoff sim $(CONFIG) typ --corner tt | grep -E "^ *(trim_code|code|ideal|error_lsb|supply_current_ua)"
+	set -o pipefail; signoff sim $(CONFIG) typ --corner tt --out build/typ-sim | grep "^row "
+	@grep -E "^(trim_code|code|ideal|error_lsb|supply_current_ua)" build/typ-sim/spec/typ/tt/command.log
 
 # the trim procedure on the model of the drawn stage at one corner, and dG on the stage at its code
 .PHONY: trim model
 trim: build
-	signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-sim | \
-	  grep -E "^ *(trim_code|procedure_|dg_transient|gain_error_pct|table_error_pct|largest_step_pct|ref_gain)"
+	set -o pipefail; signoff sim $(CONFIG) trim --corner $(CORNER) --out build/trim-sim | grep "^row "
+	@grep -E "^(trim_code|procedure_|dg_transient|gain_error_pct|table_error_pct|largest_step_pct|ref_gain)" \
+	  build/trim-sim/spec/trim/$(CORNER)/command.log
 
 # the model at one corner: DNL, INL and the spectrum with and without trim, and the datasheet's plots
 MODEL_SIM := build/model-sim/spec/model/$(CORNER)
 model: build
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-sim | \
-	  grep -E "^ *(trim_code|dnl|inl|missing|sndr|sfdr|enob|noise|threshold|settle|gain_amp)"
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-sim | grep "^row "
+	@grep -E "^(trim_code|dnl|inl|missing|sndr|sfdr|enob|noise|threshold|settle|gain_amp)" $(MODEL_SIM)/command.log
 	$(PYTHON) tools/model_figures.py --density $(MODEL_SIM)/trimmed/density.codes --sine $(MODEL_SIM)/trimmed/sine.codes \
 	  --untrimmed $(MODEL_SIM)/untrimmed/sine.codes --plots doc
 

@@ -423,3 +423,51 @@ row. The same patch moves the model: at tt (signoff sim of the model bench on a 
 9f6edbb) the procedure chose code 15 instead of 17, and the model's DNL after trim rose from 0.125 to
 0.133 LSB and its INL from 0.105 to 0.123 LSB. The fault is aimed at the network bench, an AC run of a few
 seconds at each corner, rather than at the trim or model benches.
+
+Trim procedure at the edges of its range
+----------------------------------------
+
+The break search takes the place where the code jump differs most between codes 0 and 31, and fails when
+that difference is under 80 % of the expected -4.61 LSB. Runs of the procedure on the model outside CI
+found each first-cycle break with both thresholds moved by up to 65 mV, and failed as intended with both
+moved by 70 to 100 mV. With latch H alone moved by 80 mV it failed or passed depending on the seed
+(-3.57 to -3.99 LSB), and with H alone moved by 100 mV it took a second-cycle break, whose jump also
+follows dG, and still chose the right code. The threshold row keeps the latches within 60 mV.
+
+A copy of the procedure without the neighbour comparison left 0.90 steps in the crossing cases and
+still passed trim_recovery, and a copy that accepted a stalled stream gave truncated_rejected = 0. Both
+copies lived in a run folder outside the project and were never committed.
+
+With noise the model bench's procedure can take the other neighbour when the two residuals lie close.
+At ff_hot (CI run of commit 31703b9) the noiseless procedure of the trim bench chose code 18, with
++0.027 % on the stage, and the model bench's procedure with the estimated noise chose 19, whose table
+value is -0.038 %. The jump estimate is known to about 0.009 % of dG, and both codes meet the 0.06 % row.
+
+Model tables at the two break points
+------------------------------------
+
+The model takes the cycle gain from dg_upper when the held value is positive and from dg_lower when it is
+negative, and the reference gain from ref_upper for d = +1 and ref_lower for d = -1. A residue crosses
+zero from cycle to cycle, so a break's code jump follows the mean of both tables: 0.5 % put into one table
+alone reads as 0.22 to 0.25 % at both breaks. The stage's two break points differ by at most 0.002 %, so
+this does not move a figure here, but a stage with a real difference between its breaks would need the
+model to track which break a conversion is near.
+
+Flow's tightest setup path
+--------------------------
+
+The worst setup path of the routed logic runs from the release flip-flop (phi2 falling) to the period
+counter (phi1 rising), so it has only the 5 ns gap between the phases. It met with 1.26 ns to spare at
+the slow corner with the 5 % derate (flow bench). The enables of R11 have about 300 ns each; this path is
+the counter's own and was left as it is.
+
+dG table under mismatch
+-----------------------
+
+The first `make mismatch` run trimmed each sample with the convert bench's procedure and chose codes 24,
+31, 31 and 31 at tt, where the nominal stage takes 17. The dG table's break-point paths (ua, ub and their
+mirrors) are separate stage instances in one deck. With mismatch each instance has its own offset, and
+the difference of two instances' residues, which is 2 Vref dG on a nominal stage, then carries the
+difference of their offsets. A tester trims one stage, so this is a fault of the bench and not of the
+procedure. The mismatch run now converts at the nominal code 17 and says so. A table that holds under
+mismatch would run the four paths one after another on one instance, for about the same CPU time.

@@ -17,7 +17,7 @@ overlap: build
 	signoff run margins/overlap.toml --only spec -j 2 --out $(OVERLAP_OUT); status=$$?; \
 	  cat $(OVERLAP_OUT)/spec/table.md; exit $$status
 
-# four fixed-seed mismatch samples of the whole converter after trim, at tt
+# four fixed-seed mismatch samples of the whole converter at tt, at the nominal stage's trim code
 mismatch: build
 	signoff run margins/mismatch.toml --only spec -j 2 --out $(MISMATCH_OUT); status=$$?; \
 	  cat $(MISMATCH_OUT)/spec/table.md; exit $$status

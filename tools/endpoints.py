@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Offset and full-scale gain error of the whole converter after trim, from three DC inputs."""
+"""Offset and full-scale gain error of the whole converter at a trim code, from three DC inputs."""
 
+import argparse
 import sys
 
 import adc_codes
@@ -19,8 +20,12 @@ def figures(codes):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, help="trim code; without it, the code that the trim procedure chooses")
+    code = parser.parse_args().code
     setting = spice_runs.Setting()
-    code, _ = convert.procedure_code(setting)
+    if code is None:
+        code, _ = convert.procedure_code(setting)
     print(f"trim_code = {code}")
     codes, _ = convert.transistor_codes(setting, list(INPUTS), code)
     for vin, found in zip(INPUTS, codes):

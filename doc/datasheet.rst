@@ -1,0 +1,313 @@
+shortcycle-adc datasheet
+========================
+
+shortcycle-adc is a 10-bit cyclic (algorithmic) ADC hard macro for IHP SG13G2 that converts at
+125 kS/s from a 1.2 V supply. One fully differential flip-around stage doubles its input and subtracts
+-Vref, 0 or +Vref in each of nine cycles, and two StrongARM latches with capacitive threshold shift make
+the 1.5-bit decisions at ±Vref/4. A correction adder absorbs the latches' threshold errors, so the only
+accurate quantity is the gain of 2 per cycle. A 5-bit trim array on the feedback capacitor sets it, and
+the tester finds its code from output codes alone with the procedure described below.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vinp, vinn
+     - analog in
+     - differential input, ±0.25 V about vcm on each side (full scale ±0.5 V differential), driven
+       through up to 1 kOhm
+   * - vrefp, vcm, vrefn
+     - analog in
+     - vcm = vdd/2, vrefp = vcm + 0.25 V, vrefn = vcm - 0.25 V (Vref = 0.5 V differential)
+   * - ibias
+     - analog in
+     - 10 uA into the bias mirror
+   * - phi1, phi2
+     - in
+     - two-phase clock, 1.5 MHz; the phases may touch or overlap by up to 1 ns
+   * - rst_n
+     - in
+     - asynchronous reset, active low, at least 1 us after the supply is up
+   * - trim[4:0]
+     - in
+     - gain trim, static; 16 is mid-range, each step about 0.063 % of gain
+   * - dout[9:0]
+     - out
+     - code, offset binary (0 at -Vref, 1023 at +Vref)
+   * - drdy
+     - out
+     - high for one clock period when dout holds a new code
+
+An input v (differential volts) ideally converts to floor((v/Vref + 1) 512), limited to 0 and 1023, so
+1 LSB is 0.977 mV.
+
+Electrical characteristics
+--------------------------
+
+Figures are from the CI run of commit 31703b9 (`.ci/run` on a clean clone, SIGNOFF PASS) unless a row
+says otherwise. The residue stage (OTA, CMFB and capacitor network) is simulated from its extracted
+layout, and the switches, latches, bias mirror and kit cells from their schematics. Rows marked model come
+from the real-number model filled with the same corner's block simulations. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot (1.32 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 9 9 9 9 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - Resolution
+     -
+     - 10 bit
+     -
+     -
+     -
+     -
+   * - Conversion rate
+     -
+     - 125 kS/s
+     -
+     -
+     -
+     - 12 periods of the 1.5 MHz clock
+   * - Error of eight DC inputs after trim (LSB)
+     - ±2
+     - 1
+     - 0
+     - 1
+     - 1
+     - convert bench, transistors
+   * - Trim code chosen by the tester's procedure
+     -
+     - 17
+     - 19
+     - 17
+     - 18
+     - trim bench, model of the extracted stage
+   * - Interstage gain error after trim, \|dG\| (%)
+     - 0.06
+     - 0.0038
+     - 0.0020
+     - 0.0287
+     - 0.0274
+     - trim bench, extracted stage at the chosen code
+   * - Reference gain error at the chosen code (%)
+     -
+     - -0.024
+     - -0.151
+     - 0.002
+     - -0.067
+     - trim bench, extracted
+   * - Largest trim step (%)
+     - 0.07
+     - 0.0657
+     - 0.0659
+     - 0.0658
+     - 0.0658
+     - network bench, extracted
+   * - DNL after trim (LSB)
+     - ±0.5
+     - 0.125
+     - 0.178
+     - 0.148
+     - 0.150
+     - model bench
+   * - INL after trim (LSB)
+     -
+     - 0.105
+     - 0.121
+     - 0.287
+     - 0.287
+     - model bench
+   * - Missing codes after trim
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model bench
+   * - SNDR, 1 kHz at -1 dBFS, after trim (dB)
+     - 58 (goal)
+     - 59.6
+     - 58.8
+     - 59.1
+     - 58.7
+     - model bench, noise estimated
+   * - SNDR without trim, code 16 (dB)
+     -
+     - 59.4
+     - 58.1
+     - 58.8
+     - 58.4
+     - model bench
+   * - SFDR after trim (dB)
+     -
+     - 86.7
+     - 86.5
+     - 78.8
+     - 77.1
+     - model bench
+   * - Model against transistors, eight inputs (LSB)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - convert bench
+   * - Residue settling error, amplify and hold (mV)
+     - 0.25
+     - 0.010
+     - 0.017
+     - 0.040
+     - 0.025
+     - settle bench, extracted
+   * - Amplify / hold loop phase margin (degrees)
+     - 60
+     - 83.2 / 81.0
+     - 92.7 / 63.4
+     - 88.1 / 86.6
+     - 81.0 / 76.8
+     - loop bench, extracted
+   * - CMFB phase margin (degrees)
+     - 45
+     - 83.6
+     - 91.7
+     - 84.0
+     - 84.0
+     - loop bench, extracted
+   * - Output common mode 20 us after a supply ramp (mV from vcm)
+     - 20
+     - 4.3
+     - 9.2
+     - 4.8
+     - 1.0
+     - startup bench
+   * - Comparator threshold error, 30 mismatch samples (mV)
+     - 60
+     -
+     - 34.0
+     -
+     -
+     - threshold bench, schematic
+   * - Supply current, reference excluded (uA)
+     - 320
+     - 167.8
+     - 157.7
+     - 166.4
+     - 178.8
+     - typ and convert benches
+   * - Input-referred noise of the sample, estimate (uV rms)
+     -
+     - 124
+     - 165
+     - 150
+     - 167
+     - model bench, .noise and kT/C
+
+The converter's error of 1 LSB at tt, ss_hot and ff_hot sits at the two end inputs (-0.47 V reads 31
+against 30, and 0.465 V reads 987 against 988). The reference gain is not trimmed, so the full-scale gain
+follows the stage's loss at each corner.
+
+Over four fixed-seed mismatch samples at tt (`make mismatch`, @MISMATCH@) the offset after trim was
+@OFFSET@ and the full-scale gain error @GAIN@.
+
+Timing of a conversion
+----------------------
+
+The pin clock has a 666.7 ns period: phi1 is high for 323.3 ns, then after a 5 ns gap phi2 is high for
+333.3 ns. The macro makes its own non-overlapping phases from it with kit cells, so pin phases that touch
+or overlap by up to 1 ns still convert. A conversion takes 12 periods (8 us), so the rate is 125 kS/s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Period
+     - phi1
+     - phi2
+   * - P11, P0
+     - Ch tracks the input, the OTA is reset
+     - Ch tracks the input; the sample is taken when phi2 of P0 falls
+   * - P1 to P9
+     - Ch puts the held value on the output; both latches decide when phi1 falls
+     - the stage amplifies, r = 2 r - d Vref, and Ch keeps the residue
+   * - P10
+     - latch H decides the last bit with its shift off
+     - Ch starts tracking the next input
+
+The code is held in dout from the rise of drdy, about 10.5 periods (7 us) after its sample, and drdy
+stays high for one period. Read dout while drdy is high or on its falling edge.
+
+Reset and wake-up
+-----------------
+
+Hold rst_n low for at least 1 us after the supply is up. While it is low the CMFB is precharged, so the
+stage leaves reset close to its steady state. The release passes two flip-flops on the internal phi2's
+falling edge and the sequencer then waits in P11, so the first sample comes at least 1.33 us after the
+release, and the first drdy marks a whole conversion. The wake-up time, from the release until the output
+common mode stays within 20 mV of vcm at the end of every phase, is 0 us at every corner after a supply
+ramp (startup bench) and at ss_cold and ff_hot after a dead start with the CMFB node and both outputs at
+either rail (wake bench).
+
+Gain trim at test
+-----------------
+
+Each die needs its own trim code, because the stage's capacitor ratio and loss set dG. The tester
+applies differential DC inputs, reads codes and follows this procedure (rtl/trim_procedure.sv, a
+SystemVerilog task that reads output codes only):
+
+1. At trim codes 0 and 31 it sweeps the input from 60 to 190 mV and from -190 to -60 mV in steps of a
+   quarter LSB and finds each first-cycle break as the place where the code jump differs most between the
+   two codes. It stops with an error when it finds no break.
+2. At a trim code it estimates dG from the jump of the code across each break, fitting a straight line on
+   each side of a fine ramp centred on the break. The conversions per estimate are chosen from the
+   converter's noise so that each jump is known to 0.02 LSB. A jump of -2.29 LSB is 1 % of dG.
+3. It bisects the trim code on the sign of the worse break's dG (dG falls as the code rises).
+4. It measures both codes beside the sign change with the full count and keeps the one with the smaller
+   |dG|.
+
+Every conversion that the procedure asks for must arrive. If no drdy comes within 30 clock periods it stops
+with an error and sets no code. On the model of the drawn stage the procedure used 14357 to 14869
+conversions without noise and 20501 to 25109 with the estimated noise, which is 0.12 to 0.2 s at 125 kS/s.
+Its tests inject dG of +0.5 % and -0.5 % with the thresholds moved by up to 60 mV, and it chose the best
+code in every case (trimtest bench).
+
+Plots
+-----
+
+.. figure:: dnl_inl.png
+
+   DNL and INL after trim at ss_cold, the corner of the largest DNL, from the model (the model bench
+   at ss_cold on commit 3227e89, plotted by tools/model_figures.py as `make model` does).
+
+.. figure:: spectrum.png
+
+   Spectrum of a 1 kHz sine at -1 dBFS with and without trim at ss_cold, from the model (same run).
+
+.. figure:: dg_trim.png
+
+   dG against trim code at each corner, the worse of the two break points, from the trim bench's table
+   of the extracted stage (CI run of commit 31703b9). The circles mark the code that the procedure chose.
+
+.. figure:: settling_ss_cold.png
+
+   Amplify-phase settling of the stored residue after a full-scale step at ss_cold, extracted stage
+   (`make settle-plot CORNER=ss_cold` on commit 9201713).
+
+.. figure:: residue_core_layout.png
+
+   The residue stage as drawn, 317.7 um x 288.4 um.

@@ -21,57 +21,62 @@ trim array on the feedback capacitor sets at test.
 
 ## Results
 
-Limits are the specification's. Rows that are not met, and every part that is not built yet, are listed
-in `signoff/pending`. The figures are from the CI run of commit d879939 on a clean clone (`.ci/run` with
-an empty HOME, 2026-12-24), in which residue_core is simulated from its extracted layout and every other
-block from its schematic; it ended in SIGNOFF OPEN (every failure on the pending list) after 32 minutes on
-8 cores and 197 CPU-minutes (11753 user and 72 system seconds), against the plan's 200. The loop,
-threshold, wake and capmatch figures are the same as in the CI run of commit f143349, whose netlists those
-benches share. There is no real-number model yet, so the rows that need it, the trim procedure or the
-logic flow are open and pending.
+Limits are the specification's. The datasheet (`doc/datasheet.rst`) gives the electrical table at the
+four corners, the timing, the trim procedure for the tester and the plots. The figures below are from the
+CI run of commit 31703b9 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25), in which residue_core
+is simulated from its extracted layout and every other block from its schematic, and the rows marked model
+come from the real-number model filled from the same corner's block runs. Both configurations ended in
+SIGNOFF PASS after 28 minutes on 8 cores and 202 CPU-minutes (12034 user and 85 system seconds),
+against the plan's 200. `signoff/pending` lists only the datasheet's own row and two items of the
+sign-off tool.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settling (settle.error_mv) | ≤ 0.25 mV | 0.0124 | 0.0353 | 0.0262 (see note) | 0.0210 |
+| settling (settle.error_mv) | ≤ 0.25 mV | 0.0096 | 0.0165 | 0.0396 | 0.0245 |
 | phase_margin (loop.pm_amplify_deg) | ≥ 60° | 83.2 | 92.7 | 88.1 | 81.0 |
-| hold_phase_margin (loop.pm_hold_deg) | ≥ 60° | 81.0 | 63.3 | 86.5 | 76.8 |
+| hold_phase_margin (loop.pm_hold_deg) | ≥ 60° | 81.0 | 63.4 | 86.6 | 76.8 |
 | cmfb_phase_margin (loop.pm_cmfb_deg) | ≥ 45° | 83.6 | 91.7 | 84.0 | 84.0 |
 | startup (startup.cm_error_mv) | ≤ 20 mV | 4.3 | 9.2 | 4.8 | 1.0 |
+| gain_error_trimmed (trim.gain_error_pct, at the procedure's code) | ≤ 0.06 % | 0.0038 | 0.0020 | 0.0287 | 0.0274 |
 | threshold_error, 30 samples (schematic latch) | ≤ 60 mV | | 34.0 (worst of 30) | | |
 | convert_typical (typ.error_lsb, code 16) | ≤ 2 LSB | 1 | | | |
-| convert (convert.error_lsb) | ≤ 2 LSB | 1 (code 17) | 0 (code 19) | 1 (code 18) | 1 (code 18) |
+| convert (convert.error_lsb, at the procedure's code) | ≤ 2 LSB | 1 | 0 | 1 | 1 |
+| model_agreement (convert.model_error_lsb) | ≤ 1 LSB | 1 | 1 | 1 | 1 |
 | supply_current (typ.supply_current_ua) | ≤ 320 uA | 167.8 | | | |
+| dnl (model.dnl_lsb, after trim) | ≤ 0.5 LSB | 0.125 | 0.178 | 0.148 | 0.149 |
+| missing_codes (model) | 0 | 0 | 0 | 0 | 0 |
+| sndr, stretch (model.sndr_db, noise estimated) | ≥ 58 dB | 59.6 | 58.8 | 59.1 | 58.7 |
 | logic_bench, reset_unknowns | 0, 0 | 0, 0 | | | |
-| gain_error_trimmed, model_agreement, dnl, missing_codes, sndr, trim_recovery, trim_truncated, flow rows | | not built | | | |
+| trim_recovery, trim_truncated (trimtest) | ≤ 1 step, 1 | 0, 1 | | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | ≥ 0, ≥ 0, 0 | 1.264 ns, 0.095 ns, 0 | | | |
 
 Rows of our own:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| reset_phase_margin (loop.pm_reset_deg) | ≥ 60° | 80.7 | 61.8 | 83.7 | 75.4 |
-| cmfb_reset_phase_margin | ≥ 45° | 87.1 | 99.6 | 91.7 | 85.4 |
+| reset_phase_margin (loop.pm_reset_deg) | ≥ 60° | 80.8 | 61.9 | 83.8 | 75.4 |
+| cmfb_reset_phase_margin | ≥ 45° | 87.2 | 99.7 | 91.7 | 85.5 |
 | wake_up (wake.release_us) | ≤ 1 us | | 0 | | 0 |
 | threshold_nominal (schematic latch) | ≤ 60 mV | | 5.9 | | |
-| latch_kickback (settle.kick_mv) | ≤ 0.1 mV | 0.0002 | 0.0004 | 0.0002 | 0.0005 |
-| trim_largest_step (trim.largest_step_pct) | ≤ 0.085 % | 0.0672 | 0.0675 | 0.0672 | 0.0673 |
+| latch_kickback (settle.kick_mv) | ≤ 0.1 mV | 0.0003 | 0.0005 | 0.0003 | 0.0002 |
+| trim_largest_step (network.largest_step_pct) | ≤ 0.07 % | 0.0657 | 0.0658 | 0.0658 | 0.0657 |
+| trim_monotonic (network.smallest_step_pct) | ≥ 0 % | 0.0609 | 0.0609 | 0.0609 | 0.0609 |
+| trim_table_error (trim.table_error_pct) | ≤ 0.02 % | 0.0007 | 0.0048 | 0.0008 | 0.0037 |
+| trim_crossing_residual (trimtest) | ≤ 0.5 steps | 0.10 | | | |
+| gates_logic_bench, gates_reset_unknowns (routed netlist) | 0, 0 | 0, 0 | | | |
 | capmatch_spare (capnet alone, 30 samples at tt) | ≥ 2 steps | 13.4 (worst of 30) | | | |
 | stage_phase_margin (analog configuration, core bench) | ≥ 60° | 83.0 | 90.8 | 87.4 | 81.0 |
 
-Note: the stage decks run at reltol 5e-4. At ss_hot the settle bench's long twins stopped with a
-timestep too small, and all three settle decks there were rerun together at reltol 3e-4, so the figure
-holds one tolerance (design notes, timestep too small). No other deck stopped.
-
-The trim bench's best codes are 17, 19, 18 and 18 (tt, ss_cold, ss_hot, ff_hot), with a reference gain
-error at that code of -0.058, -0.190, -0.157 and -0.110 %, from the schematic capnet's AC ratio and the
-extracted anchors. Its code-16 check lies within 0.007 % of the fit at every corner. The supply current of
-the convert bench is 167.8, 157.7, 166.4 and 178.8 uA.
+The trim procedure chose codes 17, 19, 17, 18 (tt, ss_cold, ss_hot, ff_hot) on the model of the extracted stage,
+with a reference gain error at that code of -0.024, -0.151, 0.002, -0.067 %. The model bench, whose model carries the estimated
+noise, chose 17, 19, 17, 19. The supply current of the convert bench is 167.8, 157.7, 166.4, 178.8 uA.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine image (`signoff help`). It
 judges what the project builds against the locked limits in `signoff/shortcycle.limits.toml`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending
-list, which is the state of this first cut.
+list.
 
 ## Getting started
 
@@ -82,34 +87,41 @@ make setup      # Debian and PyPI packages
 make test       # netlists, layout, logic image, unit tests, rules check and signoff run
 ```
 
-`make typ` converts the eight DC inputs at tt on transistors at trim code 16 and prints each code beside
-its ideal. `make sim BENCH=settle CORNER=ss_cold` runs one bench at one corner. `make layout` draws the
-residue stage and `make rules` measures the drawn GDS against LU.b and the wide-metal spacing rules. CI runs
-`.ci/run`, which calls `make setup` and `make test`.
+| command | what it does |
+|---|---|
+| `make typ` | converts the eight DC inputs at tt on transistors at trim code 16 and prints each code beside its ideal |
+| `make trim CORNER=ss_cold` | runs the tester's procedure on the model of the extracted stage at that corner, then prints the chosen code and the stage's residual dG there |
+| `make model CORNER=ss_cold` | block parameters at that corner, then DNL, INL and the spectrum of the model with and without trim, and the datasheet's two model plots in `doc/` |
+| `make flow` | the sequencer and correction adder through the kit's stock OpenROAD flow (`make flow-bench` prints the slacks and route violations) |
+| `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make layout`, `make rules` | draws the residue stage, and measures the GDS against LU.b and the wide-metal spacing rules |
+| `make mismatch`, `make settle-plot`, `make crossings`, `make overlap` | runs outside CI: offset and full-scale gain over four mismatch samples, the settling plot, the crossing corners and the overlapping pin phases |
+
+CI runs `.ci/run`, which calls `make setup` and `make test`.
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells: tgate, bias_mirror, ota_fc, cmfb_sc, capnet, latch_sa |
 | spice | levels above the leaves: residue_core, phase_gen, switch_drive, shortcycle_adc |
 | layout | Magic Tcl script of residue_core and its picture script |
-| rtl | sequencer, correction adder, top and the d_cosim wrapper |
-| benches | plain ngspice decks (loop, startup, wake, threshold, capmatch, core, latch_switch) |
-| tools | command benches (settle, typ, convert, trim), deck writers, the merge of the extracted netlist and the rules check |
-| tests | unit tests, logic testbench, input cases and planted faults |
+| rtl | sequencer, correction adder, top, the d_cosim wrapper, the real-number model and the tester's trim procedure |
+| flow | the OpenROAD flow's configuration, constraints and its one script |
+| benches | plain ngspice decks (loop and its stage configuration, startup, wake, threshold, capmatch, core, latch_switch) |
+| tools | command benches (settle, typ, convert, trim, network, model, endpoints), deck writers, model parameters, figure readers, the datasheet plots, the merge of the extracted netlist and the rules check |
+| tests | unit tests, logic, model and trim testbenches, input cases and planted faults |
 | signoff | the two configurations, the locked limits and the pending list |
-| doc | design notes, design review and the layout picture |
+| margins | configurations of the runs outside CI |
+| doc | datasheet, design notes, design review, crossings and the plots |
 
 ## Reset and wake-up
 
 Hold rst_n low for at least 1 us after the supply is up. While rst_n is low the CMFB is precharged (cmfb on
 vbp, both outputs on vcm, both refresh banks running), so the stage leaves reset close to its steady state.
 The wake-up time is the time until the output common mode stays within 20 mV of vcm at the end of every
-phase. After a 10 us supply ramp with rst_n released 1 us later it is 0 us from the end of the ramp and 0
-us from reset release at every corner (startup bench), and so it is at ss_cold and ff_hot from a dead start
-with cmfb and both outputs at either rail (wake bench), both on the extracted stage in the CI run of
-commit f143349. On the schematic stage
-the release from a dead start took 0.64 us at ff_hot. The sequencer takes its first sample at least 1.33 us after the release, and
-every bench holds rst_n low for 1 us.
+phase. It is 0 us from the end of a 10 us supply ramp and 0 us from reset release at every corner (startup
+bench), and 0 us at ss_cold and ff_hot from a dead start with cmfb and both outputs at either rail (wake
+bench), on the extracted stage in the CI run of commit 31703b9. The sequencer takes its first sample at
+least 1.33 us after the release, and every bench holds rst_n low for 1 us.
 
 ## Layout
 
@@ -142,19 +154,25 @@ Every bench holds rst_n low for 1 us and measures after it.
 | wake | deck | wake_up | two stages starting with cmfb and both outputs at ground or at vdd, at ss_cold and ff_hot |
 | threshold | deck | threshold_error, threshold_nominal | both latches with the converter's phase generator and bias_mirror, bisection on a held input, 30 fixed-seed samples and the nominal devices at ss_cold |
 | capmatch | deck | capmatch_spare | capnet alone, gain 1 + Cs/Cf of all 32 codes by AC, 30 fixed-seed mismatch samples at tt |
-| trim | command | trim_largest_step, gain_error_trimmed (pending) | dG of all 32 codes at both break points from the two-cycle residue step, see below |
+| network | command | trim_largest_step, trim_monotonic | AC run of the extracted stage, the trim network's gain for all 32 codes |
+| trim | command | gain_error_trimmed, trim_table_error | dG table of the extracted stage, the trim procedure on the model filled from it, then the stage's two-cycle transient at the chosen code |
 | typ | command | convert_typical, supply_current | whole converter with the logic in Icarus, eight DC inputs at code 16 in one deck |
-| convert | command | convert, model_agreement (pending) | trim table from the anchor codes 0 and 31, then the eight inputs at its best code |
+| convert | command | convert, model_agreement | dG table, the procedure's code, the eight inputs on transistors and in the model |
+| model | command | dnl, missing_codes, sndr | dG table with the gain against amplitude, latch thresholds, noise from .noise and kT/C, the procedure, then a code-density ramp (128 hits a code) and a coherent 1 kHz sine in Icarus at code 16 and at the chosen code |
+| trimtest | command, no corners | trim_recovery, trim_truncated, trim_crossing_residual | the procedure on the model with dG of ±0.5 % injected, thresholds moved by ±60 mV, the four crossing cases, and streams cut at four places |
+| flow | command, no corners | flow_setup_slack, flow_hold_slack, flow_violations, the gate-level logic rows | stock OpenROAD flow at the slow and fast corners with a 5 % derate, then the logic bench on the routed netlist |
 | logic | command | logic_bench, reset_unknowns | self-checking Icarus testbench with a behavioural stage |
 | core | deck | stage_phase_margin (analog configuration) | extracted stage alone with the converter's switches, loaded by both latches |
 
-The trim bench does not simulate all 32 codes as transients. It measures the capacitance of the trim
-network for every code in one AC session on capnet with its switches, runs the stage's two-cycle
-transient at codes 0 and 31, and takes the stage's own loss straight between them. Code 16 is run as a
-check of that fit (`anchor_fit_error_pct`), and the bench prints the reference gain error of the best code
-(`ref_gain_error_pct`), which sets the converter's full scale. The convert bench runs the anchors 0 and
-31 alone. Until the tester's trim procedure exists, the convert bench takes the code with the smallest |dG|
-from this table and says so in its log.
+No bench simulates all 32 trim codes as transients. The dG table takes the capacitance of the trim
+network for every code from one AC session on the extracted stage, and the stage's own loss from one
+two-cycle transient at code 16, held for every code (design review R23). The trim bench runs both break
+points' pairs; the convert and model benches run the upper pair alone and take the lower break as its
+mirror, which the trim bench's pairs confirm to 0.002 % at every corner. The trim bench then runs the
+transient at the chosen code, whose dG is the row's figure, and prints the table's error there and the
+reference gain error, which sets the converter's full scale. The model of the trim and convert benches
+carries only the dG table and is noiseless, as the transistor runs are; the model bench's model carries
+its measured thresholds, gain against amplitude and estimated noise.
 
 `latch_switch.sp` is run by hand from a folder two levels below the project: it gives the latches'
 input-plate switches 4.4 kOhm at vcm at ss_cold against the 5 kOhm allowed for signal switches.
@@ -187,52 +205,53 @@ codes are in `doc/crossings.rst`.
 ### CPU time
 
 Stage decks (settle, trim anchors) run at reltol 5e-4 and abstol 100 pA with the KLU solver and a 1 TOhm
-shunt on every node, the whole-converter decks at reltol 1e-3 and abstol 100 pA with KLU, the wake deck at
+shunt on every node, the whole-converter decks at reltol 2e-3 and abstol 100 pA with KLU, the wake deck at
 reltol 3e-4 and the startup deck at 5e-4, both with abstol 100 pA, each on one thread. A command bench runs
 its decks one after another, because signoff already runs as many benches as there are cores. When a
 deck stops with a timestep too small it is rerun at reltol 3e-4, then at the sign-off's 1e-4; decks that
-make one figure between them (the settle decks, the trim anchors) are rerun together. CPU time of each
-bench in the CI run of commit d879939, taken as the wall time of its runs, which adds up to the run's
-197 CPU-minutes with the eight cores full throughout, against the plan's budget:
+make one figure between them (the settle decks, the network and the anchor) are rerun together. CPU time
+of each bench in the CI run of commit 31703b9, taken as the wall time of its runs with the eight cores
+full, against the plan's budget:
 
-| bench | CPU at ss_cold | all corners | budget per corner | budget in all |
-|---|---|---|---|---|
-| convert (anchors 0 and 31, eight conversions in one deck) | 1204 s | 75.3 min | 960 s | 64 min |
-| typ (eight conversions) | 831 s at tt | 13.9 min | 720 s | 12 min |
-| trim (network, anchors 0 and 31, check at 16) | 548 s | 33.9 min | 360 s | 24 min |
-| settle (three decks) | 374 s; 729 s at ss_hot with the rerun | 29.8 min | 240 s | 16 min |
-| startup and loop | 326 s and 47 s | 24.0 min | 120 s | 8 min |
-| threshold (30 samples and the nominal run) | 852 s | 14.2 min | 900 s | 15 min |
-| wake | 126 s | 4.0 min (ss_cold, ff_hot) | | |
-| capmatch (30 samples at tt) | | 2.3 min | | |
+| bench | CPU at ss_cold | all corners | budget in all |
+|---|---|---|---|
+| convert (table, procedure, eight conversions, model) | 1075 s | 65.1 min | 64 min |
+| typ (eight conversions, at tt) |  | 12.8 min | 12 min |
+| trim (table, procedure, transient at the chosen code) | 459 s | 26.0 min | 24 min |
+| model (table with amplitude paths, thresholds, noise, Icarus) | 462 s | 26.4 min | 20 min |
+| settle (three decks) | 362 s | 22.7 min | 16 min |
+| startup | 315 s | 20.3 min | 8 min with loop |
+| loop | 37 s | 2.5 min |  |
+| threshold (30 samples and the nominal run) | 25 s | 14.6 min | 15 min |
+| network | 71 s | 1.8 min |  |
+| wake (ss_cold, ff_hot) | 150 s | 4.6 min |  |
+| capmatch (30 samples at tt) |  | 2.3 min |  |
+| trimtest |  | 1.2 min | 12 min with flow and logic |
+| flow (OpenROAD and the gate-level bench) |  | 1.0 min |  |
+| logic |  | 0.0 min |  |
 
-A conversion costs about 1.7 CPU-minutes at ss_cold (834 s for the deck of eight) against the 1.5 planned,
-and a dG table (the network and two anchor decks) about 6.2 against 4. The benches over their budget fit
-inside the 200 only because the model, trimtest and flow benches (about 30 CPU-minutes of the plan) are not built
-yet and the planted faults take half a minute: the whole run is 197 CPU-minutes, 3 under the budget, and
-32 minutes on 8 cores against the 30 that CI aims at. The settle rerun at ss_hot costs about 6 of those
-minutes. The model's own dG table and the procedure in the convert and trim benches will need the
-conversions and the anchor decks to come down further.
+A conversion costs about 1.69 CPU-minutes at ss_cold against the 1.5 planned, and a dG table (the network
+and one anchor deck) about 4.4 against 4.
 
 ## Known deviations
 
-- The trim code of the convert bench comes from the stage's dG table, not from the tester's trim
-  procedure, which is not built yet.
-- dG between codes 0 and 31 follows the trim network's capacitance from an AC run of the schematic capnet
-  rather than a transient of each code or the extracted stage (see Verification).
 - bias_mirror, tgate, latch_sa and the kit cells are simulated from their schematics, and only
   residue_core from its extracted layout. signoff labels the converter's rows "on the schematic" for
   that reason (a `tool:` row in `signoff/pending`).
+- The dG table holds the stage's loss at code 16 for every code, and the convert and model benches take
+  the lower break as the mirror of the upper one (design review R23). The trim bench measures both
+  break points at the chosen code.
+- The model's noise is an estimate from .noise and kT/C, because ngspice's devices are silent in a
+  transient. Its latch noise is the kT/C left on the latch gates, without the input pair's own noise.
+  Its settling term is zero on the drawn stage, because the anchor's dG already holds the settling error.
+- The code jump at a first-cycle break is about 2.3 LSB for 1 % of dG (256 dG codes), half the 512 dG
+  of the specification's introduction, which refers the two-cycle step through one cycle only (design
+  notes).
 - The width of the switch from Ch to the OTA input changes the stage's gain by about 0.5 % between 8 and
-  12 um, for a cause not traced yet (design notes). It is 8 um, where the converter's codes are within 1
-  LSB at tt in a hand run.
-- The whole CI run is 197 CPU-minutes, 3 under the plan's 200, and 32 minutes on 8 cores against the 30
-  that CI aims at (see CPU time).
-- A command bench's deck that stops with a timestep too small is rerun at reltol 3e-4 and then at the
-  sign-off's 1e-4, with its set when the set makes one figure, and the bench's log says so.
+  12 um, for a cause not traced yet (design notes). It is 8 um.
 - The code outputs and drdy come straight from the logic's bridge in the transistor runs; the kit buffers
   stay only between the logic and the switch drivers (design notes).
 - The bridges between ngspice and the logic in Icarus switch at vdd/2 with no band between thresholds, so
   that a phase edge is one logic edge (see the design notes).
-- pytest comes from PyPI, and the EDA tools (ngspice 45, xschem, Icarus 13, Yosys, Magic, KLayout,
-  signoff) and the kit come with the machine image.
+- pytest, NumPy and matplotlib come from PyPI, and the EDA tools (ngspice 45, xschem, Icarus 13, Yosys,
+  OpenROAD with its flow scripts, Magic, KLayout, signoff) and the kit come with the machine image.
