@@ -222,8 +222,11 @@ The converter's error of 1 LSB at tt, ss_hot and ff_hot sits at the two end inpu
 against 30, and 0.465 V reads 987 against 988). The reference gain is not trimmed, so the full-scale gain
 follows the stage's loss at each corner.
 
-Over four fixed-seed mismatch samples at tt (`make mismatch`, @MISMATCH@) the offset after trim was
-@OFFSET@ and the full-scale gain error @GAIN@.
+Over four fixed-seed mismatch samples at tt, all converting at code 17 (`make mismatch` on commit
+6d0f490, whole converter with the extracted stage), the code at 0 V was 502, 501, 532 and 490 against 512,
+so the offset was -10, -11, +20 and -22 LSB. The converter has no offset cancellation, and the OTA's
+offset returns to the residue in every cycle. The codes at -0.45 and +0.45 V moved with the offset, and
+their span was 920 codes in every sample against 921 (-0.11 %, one code of the span).
 
 Timing of a conversion
 ----------------------
