@@ -53,7 +53,7 @@ An input v (differential volts) ideally converts to floor((v/Vref + 1) 512), lim
 Electrical characteristics
 --------------------------
 
-Figures are from the CI run of commit 31703b9 (`.ci/run` on a clean clone, SIGNOFF PASS) unless a row
+Figures are from the CI run of commit 5c399f0 (`.ci/run` on a clean clone, SIGNOFF PASS) unless a row
 says otherwise. The residue stage (OTA, CMFB and capacitor network) is simulated from its extracted
 layout, and the switches, latches, bias mirror and kit cells from their schematics. Rows marked model come
 from the real-number model filled with the same corner's block simulations. The corners are tt (1.2 V,
@@ -121,17 +121,17 @@ from the real-number model filled with the same corner's block simulations. The 
      - network bench, extracted
    * - DNL after trim (LSB)
      - ±0.5
-     - 0.125
+     - 0.133
      - 0.178
      - 0.148
-     - 0.150
+     - 0.148
      - model bench
    * - INL after trim (LSB)
      -
-     - 0.105
-     - 0.121
+     - 0.113
+     - 0.116
      - 0.287
-     - 0.287
+     - 0.301
      - model bench
    * - Missing codes after trim
      - 0
@@ -156,10 +156,10 @@ from the real-number model filled with the same corner's block simulations. The 
      - model bench
    * - SFDR after trim (dB)
      -
-     - 86.7
+     - 86.3
      - 86.5
      - 78.8
-     - 77.1
+     - 76.9
      - model bench
    * - Model against transistors, eight inputs (LSB)
      - 1
@@ -219,13 +219,13 @@ from the real-number model filled with the same corner's block simulations. The 
      - model bench, .noise and kT/C
 
 The converter's error of 1 LSB at tt, ss_hot and ff_hot sits at the two end inputs (-0.47 V reads 31
-against 30, and 0.465 V reads 987 against 988). The reference gain is not trimmed, so the full-scale gain
+against 30, and 0.465 V reads 987 against 988), and at tt also at 0.1215 V (635 against 636). The reference gain is not trimmed, so the full-scale gain
 follows the stage's loss at each corner.
 
 Over four fixed-seed mismatch samples at tt, all converting at code 17 (`make mismatch` on commit
 6d0f490, whole converter with the extracted stage), the code at 0 V was 502, 501, 532 and 490 against 512,
-so the offset was -10, -11, +20 and -22 LSB. The converter has no offset cancellation, and the OTA's
-offset returns to the residue in every cycle. The codes at -0.45 and +0.45 V moved with the offset, and
+so the offset was -10, -11, +20 and -22 LSB. The converter has no offset cancellation, and this spread
+has not been traced to its devices. The codes at -0.45 and +0.45 V moved with the offset, and
 their span was 920 codes in every sample against 921 (-0.11 %, one code of the span).
 
 Timing of a conversion
@@ -304,7 +304,7 @@ Plots
 .. figure:: dg_trim.png
 
    dG against trim code at each corner, the worse of the two break points, from the trim bench's table
-   of the extracted stage (CI run of commit 31703b9). The circles mark the code that the procedure chose.
+   of the extracted stage (CI run of commit 5c399f0). The circles mark the code that the procedure chose.
 
 .. figure:: settling_ss_cold.png
 

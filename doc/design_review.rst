@@ -200,7 +200,7 @@ the plan or the design unless the fix column says otherwise, and no limit of the
        broke the 0.07 % of R19.
      - major
      - The bit tracks run more than 8 um from the strip and the series node's drop overlaps only a bit-4
-       plate. The steps now run from 0.0658 % to 0.0609 % (network bench, tt).
+       plate. The steps now run from 0.0657 % to 0.0609 % (network bench at tt, CI run of 5c399f0).
      - network bench (trim_largest_step and the own row trim_monotonic) at every corner, and the planted
        fault trim_unit_size, which the largest step catches.
    * - R23

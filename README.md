@@ -23,10 +23,10 @@ trim array on the feedback capacitor sets at test.
 
 Limits are the specification's. The datasheet (`doc/datasheet.rst`) gives the electrical table at the
 four corners, the timing, the trim procedure for the tester and the plots. The figures below are from the
-CI run of commit 31703b9 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25), in which residue_core
+CI run of commit 5c399f0 on a clean clone (`.ci/run` with an empty HOME, 2026-12-25), in which residue_core
 is simulated from its extracted layout and every other block from its schematic, and the rows marked model
 come from the real-number model filled from the same corner's block runs. Both configurations ended in
-SIGNOFF PASS after 28 minutes on 8 cores and 202 CPU-minutes (12034 user and 85 system seconds),
+SIGNOFF PASS after 27 minutes on 8 cores and 190 CPU-minutes (11339 user and 88 system seconds),
 against the plan's 200. `signoff/pending` lists only two items of the sign-off tool.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -42,7 +42,7 @@ against the plan's 200. `signoff/pending` lists only two items of the sign-off t
 | convert (convert.error_lsb, at the procedure's code) | ≤ 2 LSB | 1 | 0 | 1 | 1 |
 | model_agreement (convert.model_error_lsb) | ≤ 1 LSB | 1 | 1 | 1 | 1 |
 | supply_current (typ.supply_current_ua) | ≤ 320 uA | 167.8 | | | |
-| dnl (model.dnl_lsb, after trim) | ≤ 0.5 LSB | 0.125 | 0.178 | 0.148 | 0.149 |
+| dnl (model.dnl_lsb, after trim) | ≤ 0.5 LSB | 0.133 | 0.178 | 0.148 | 0.148 |
 | missing_codes (model) | 0 | 0 | 0 | 0 | 0 |
 | sndr, stretch (model.sndr_db, noise estimated) | ≥ 58 dB | 59.6 | 58.8 | 59.1 | 58.7 |
 | logic_bench, reset_unknowns | 0, 0 | 0, 0 | | | |
@@ -123,7 +123,7 @@ vbp, both outputs on vcm, both refresh banks running), so the stage leaves reset
 The wake-up time is the time until the output common mode stays within 20 mV of vcm at the end of every
 phase. It is 0 us from the end of a 10 us supply ramp and 0 us from reset release at every corner (startup
 bench), and 0 us at ss_cold and ff_hot from a dead start with cmfb and both outputs at either rail (wake
-bench), on the extracted stage in the CI run of commit 31703b9. The sequencer takes its first sample at
+bench), on the extracted stage in the CI run of commit 5c399f0. The sequencer takes its first sample at
 least 1.33 us after the release, and every bench holds rst_n low for 1 us.
 
 ## Layout
@@ -213,28 +213,32 @@ reltol 3e-4 and the startup deck at 5e-4, both with abstol 100 pA, each on one t
 its decks one after another, because signoff already runs as many benches as there are cores. When a
 deck stops with a timestep too small it is rerun at reltol 3e-4, then at the sign-off's 1e-4; decks that
 make one figure between them (the settle decks, the network and the anchor) are rerun together. CPU time
-of each bench in the CI run of commit 31703b9, taken as the wall time of its runs with the eight cores
+of each bench in the CI run of commit 5c399f0, taken as the wall time of its runs with the eight cores
 full, against the plan's budget:
 
 | bench | CPU at ss_cold | all corners | budget in all |
 |---|---|---|---|
-| convert (table, procedure, eight conversions, model) | 1075 s | 65.1 min | 64 min |
-| typ (eight conversions, at tt) |  | 12.8 min | 12 min |
-| trim (table, procedure, transient at the chosen code) | 459 s | 26.0 min | 24 min |
-| model (table with amplitude paths, thresholds, noise, Icarus) | 462 s | 26.4 min | 20 min |
-| settle (three decks) | 362 s | 22.7 min | 16 min |
-| startup | 315 s | 20.3 min | 8 min with loop |
-| loop | 37 s | 2.5 min |  |
-| threshold (30 samples and the nominal run) | 25 s | 14.6 min | 15 min |
-| network | 71 s | 1.8 min |  |
-| wake (ss_cold, ff_hot) | 150 s | 4.6 min |  |
-| capmatch (30 samples at tt) |  | 2.3 min |  |
-| trimtest |  | 1.2 min | 12 min with flow and logic |
-| flow (OpenROAD and the gate-level bench) |  | 1.0 min |  |
+| convert (table, procedure, eight conversions, model) | 947 s | 56.3 min | 64 min |
+| typ (eight conversions, at tt) |  | 12.0 min | 12 min |
+| trim (table, procedure, transient at the chosen code) | 453 s | 26.0 min | 24 min |
+| model (table with amplitude paths, thresholds, noise, Icarus) | 368 s | 21.5 min | 20 min |
+| settle (three decks) | 374 s | 23.3 min | 16 min |
+| startup | 315 s | 21.1 min | 8 min with loop |
+| loop | 42 s | 2.7 min |  |
+| threshold (30 samples and the nominal run) | 28 s | 15.1 min | 15 min |
+| network | 70 s | 1.9 min |  |
+| wake (ss_cold, ff_hot) | 155 s | 4.8 min |  |
+| capmatch (30 samples at tt) |  | 2.5 min |  |
+| trimtest |  | 0.9 min | 12 min with flow and logic |
+| flow (OpenROAD and the gate-level bench) |  | 0.8 min |  |
 | logic |  | 0.0 min |  |
 
-A conversion costs about 1.69 CPU-minutes at ss_cold against the 1.5 planned, and a dG table (the network
-and one anchor deck) about 4.4 against 4.
+A conversion costs about 1.64 CPU-minutes at ss_cold against the 1.5 planned, and a dG table (the network
+and one anchor deck) about 2.6 against 4.
+
+The trim, model, settle and startup benches are over their own lines of the budget and convert is under
+its line; the planted faults take 35 s. The whole run is 190 CPU-minutes, 10 under the budget, and
+27 minutes on 8 cores. No deck of this run stopped with a timestep too small.
 
 ## Known deviations
 
