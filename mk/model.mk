@@ -12,7 +12,7 @@ $(MODEL_IMAGE): $(MODEL_RTL) tests/model/tb_model.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# e.g. make model-run PARAMS=tests/model/nominal.params TRIM=16
+# e.g. make model-run PARAMS=tests/cases/model_nominal.params TRIM=16
 # Old code files are removed first, so that a run that stops early can never be
 # read through the last run's codes. The run counts only when its log ends with
 # the conversion count.
