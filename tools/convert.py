@@ -3,7 +3,6 @@
 procedure chooses on the model, and the same inputs in the model at that code."""
 
 import argparse
-import subprocess
 import sys
 
 import adc_codes
@@ -21,17 +20,11 @@ GROUP = 8
 
 def model_codes(setting, params, code, inputs):
     """Codes of the model for the inputs at one trim code."""
-    image = setting.root / "build" / "model" / "tb_model.vvp"
-    if not image.exists():
-        raise adc_codes.MeasurementError(f"{image} is missing: run make build")
     listing = setting.folder / "inputs.txt"
     listing.write_text("".join(f"{vin}\n" for vin in inputs))
-    log = setting.folder / "model_inputs.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+trim={code}", f"+inputs={listing}"],
-                              cwd=setting.folder, stdout=out, stderr=subprocess.STDOUT)
-    values = adc_codes.log_values(log.read_text())
-    if done.returncode != 0 or values.get("conversions") != len(inputs):
+    values = adc_codes.log_values(spice_runs.vvp(setting.root, spice_runs.MODEL_IMAGE, setting.folder, "model_inputs.log",
+                                                 f"+params={params}", f"+trim={code}", f"+inputs={listing}"))
+    if values.get("conversions") != len(inputs):
         raise adc_codes.MeasurementError("the model run of the DC inputs did not complete")
     return [int(values[f"code{index}"]) for index in range(1, len(inputs) + 1)]
 

@@ -8,7 +8,6 @@ noise is an estimate.
 """
 
 import math
-import subprocess
 import sys
 
 import adc_codes
@@ -73,15 +72,7 @@ def latch_noise(kelvin):
 def icarus(setting, params, trim, name):
     folder = setting.folder / name
     folder.mkdir(exist_ok=True)
-    image = setting.root / "build" / "model" / "tb_model.vvp"
-    if not image.exists():
-        raise adc_codes.MeasurementError(f"{image} is missing: run make model-image")
-    with open(folder / "model.log", "w") as log:
-        done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+trim={trim}"],
-                              cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "model.log").read_text()
-    if done.returncode != 0 or not text.rstrip().splitlines()[-1].startswith("conversions = "):
-        raise adc_codes.MeasurementError(f"the model run at code {trim} did not complete")
+    spice_runs.vvp(setting.root, spice_runs.MODEL_IMAGE, folder, "model.log", f"+params={params}", f"+trim={trim}")
     try:
         _, codes = model_figures.read_codes(folder / "density.codes")
         dnl, inl, missing = model_figures.density(codes)

@@ -1,4 +1,5 @@
-"""ngspice runs for command benches: decks written beside the sign-off tool's header and cell netlist."""
+"""ngspice runs for command benches, decks written beside the sign-off tool's header and cell netlist, and
+runs of the project's Icarus images."""
 
 import os
 import re
@@ -46,6 +47,26 @@ class Setting:
         link.unlink(missing_ok=True)
         link.symlink_to(image)
         return "./logic.vvp"
+
+
+MODEL_IMAGE = "build/model/tb_model.vvp"
+PROCEDURE_IMAGE = "build/trim/tb_trim_model.vvp"
+
+
+def vvp(root, image, folder, log_name, *plusargs):
+    """Run one of the project's Icarus images in folder and return its log. A missing image, a failed run
+    or a log that does not end with the conversion count raises."""
+    path = root / image
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing: run make build")
+    log = folder / log_name
+    with open(log, "w") as out:
+        done = subprocess.run(["vvp", "-n", str(path), *plusargs], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    lines = text.rstrip().splitlines()
+    if done.returncode != 0 or not lines or not lines[-1].startswith("conversions = "):
+        raise MeasurementError(f"{image} did not complete: {lines[-1] if lines else 'no output'}")
+    return text
 
 
 STOPPED = re.compile(r"(?i)timestep too small")

@@ -1,26 +1,13 @@
 """The tester's trim procedure (rtl/trim_procedure.sv) against the model, from a command bench."""
 
-import subprocess
-
 import adc_codes
-
-IMAGE = "build/trim/tb_trim_model.vvp"
+import spice_runs
 
 
 def run(folder, root, params):
     """{trim_code, estimate_pct, conversions} of the procedure on the model loaded from params."""
-    image = root / IMAGE
-    if not image.exists():
-        raise adc_codes.MeasurementError(f"{image} is missing: run make build")
-    log = folder / "procedure.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], cwd=folder,
-                              stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
+    text = spice_runs.vvp(root, spice_runs.PROCEDURE_IMAGE, folder, "procedure.log", f"+params={params}")
     values = adc_codes.log_values(text)
-    lines = text.rstrip().splitlines()
-    if done.returncode != 0 or not lines or not lines[-1].startswith("conversions = "):
-        raise adc_codes.MeasurementError(f"the trim procedure did not complete: {lines[-1] if lines else 'no output'}")
     if missing := [name for name in ("trim_code", "estimate_pct", "conversions") if name not in values]:
         raise adc_codes.MeasurementError(f"the trim procedure printed no {missing[0]}")
     code = values["trim_code"]

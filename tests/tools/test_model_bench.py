@@ -5,6 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 import model_bench
+import spice_runs
 import trim_procedure
 from adc_codes import MeasurementError
 
@@ -28,13 +29,13 @@ def fake_vvp(monkeypatch, text, code=0):
         stdout.write(text)
         return SimpleNamespace(returncode=code)
 
-    monkeypatch.setattr(trim_procedure.subprocess, "run", run)
+    monkeypatch.setattr(spice_runs.subprocess, "run", run)
 
 
 @pytest.fixture
 def root(tmp_path):
     (tmp_path / "build" / "trim").mkdir(parents=True)
-    (tmp_path / trim_procedure.IMAGE).write_text("")
+    (tmp_path / spice_runs.PROCEDURE_IMAGE).write_text("")
     return tmp_path
 
 
