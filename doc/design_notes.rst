@@ -471,3 +471,21 @@ the difference of two instances' residues, which is 2 Vref dG on a nominal stage
 difference of their offsets. A tester trims one stage, so this is a fault of the bench and not of the
 procedure. The mismatch run now converts at the nominal code 17 and says so. A table that holds under
 mismatch would run the four paths one after another on one instance, for about the same CPU time.
+
+make typ printed nothing
+------------------------
+
+`make typ`, and the first `make trim` and `make model`, piped `signoff sim` into a grep for lines such as
+`code1 = 31`. signoff sim prints a bench's figures on one shortened line ("typ tt: trim_code=16, ... and
+4 more"), so the grep found nothing and the target failed. The targets now print signoff's row lines and
+read the figures from the bench's own log under `--out`; they were run on a fresh clone of commit
+5c399f0 (make typ, make trim CORNER=ss_cold, make model CORNER=tt).
+
+The first whole run over the budget
+-----------------------------------
+
+With the single anchor, the CI run of commit 31703b9 ended in SIGNOFF PASS but took 202 CPU-minutes
+(12034 user and 85 system seconds). The convert and model benches now run the upper break's
+pair alone for their tables and take the lower break as its mirror, because the trim bench's two pairs
+stayed within 0.002 % of each other at every corner in that run; the trim bench still runs both. The CI
+run of commit 5c399f0 took 190 CPU-minutes.
