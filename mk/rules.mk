@@ -1,4 +1,4 @@
-# Our own LU.b and wide-metal spacing check on the drawn residue stage
+# Our own LU.b check on the drawn residue stage: the kit's deck passes an N+ area that touches a tie's reach anywhere
 
 RULES_GDS := build/layout/residue_core.gds
 

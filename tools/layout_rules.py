@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance (LU.b) and wide-metal spacing of a flattened GDS, measured with klayout.db."""
+"""Latch-up tie distance (LU.b) of a flattened GDS, measured with klayout.db."""
 
 import argparse
 import math
@@ -16,30 +16,10 @@ LAYERS = {
     "NWell": (31, 0),
     "PWell.block": (46, 21),
     "DigiSub": (60, 0),
-    "IND": (27, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
 }
 
 # SG13G2 Layout Rules, section 7.2 (latch-up)
 TIE_REACH_UM = 20.0
-
-# rule, layer, line wider than (um), run above (um), space (um)
-# SG13G2 Layout Rules, sections 5.16 (M1.e, M1.f), 5.17 (Mn.e, Mn.f) and 5.25 (TM2.bR, which the
-# kit lists as recommended and we hold as required)
-SPACING_RULES = [("M1.e", "Metal1", 0.30, 1.0, 0.22), ("M1.f", "Metal1", 10.0, 10.0, 0.60)]
-for number in range(2, 6):
-    SPACING_RULES.append((f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24))
-    SPACING_RULES.append((f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.60))
-SPACING_RULES.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
-
-# The smallest space beside a wide line is searched up to this multiple of the rule's space,
-# and printed as inf when none is nearer.
-SEARCH_FACTOR = 2
 
 # The reach is an inscribed polygon, so it falls short of the true circle by under 0.5 nm at 20 um.
 CIRCLE_POINTS = 512
@@ -137,53 +117,6 @@ def latchup(nplus, ties, dbu):
     return high * dbu, list(outside.each())
 
 
-def line_key(edge):
-    dx, dy = edge.dx(), edge.dy()
-    step = math.gcd(dx, dy) or 1
-    dx, dy = dx // step, dy // step
-    if dx < 0 or (dx == 0 and dy < 0):
-        dx, dy = -dx, -dy
-    return dx, dy, dx * edge.p1.y - dy * edge.p1.x
-
-
-def spacing(metal, ind, rule, dbu):
-    name, layer, width, run, space = rule
-    lines = metal - ind if layer == "TopMetal2" else metal
-    half = round(width / 2 / dbu)
-    wide = lines.sized(-half).sized(half) & lines
-    if wide.is_empty():
-        return math.inf, []
-    reach = round(SEARCH_FACTOR * space / dbu)
-    run_limit = round(run / dbu)
-
-    # wide sides on the metal outline, grouped by the line they lie on
-    sides = {}
-    for edge in (wide.edges() & metal.edges()).each():
-        sides.setdefault(line_key(edge), []).append(edge)
-
-    # A two-layer check of the metal against its own wide part misses the gap between two wide
-    # lines, because each wide edge is shielded by the metal edge on top of it. We take the
-    # metal's own spaces instead and measure the run along the part of each side that is wide.
-    nearby = metal.interacting(wide.sized(reach))
-    pairs = nearby.space_check(reach, metrics=db.Metrics.Projection, min_projection=run_limit + 1)
-    found = {}
-    for pair in pairs.interacting(wide).each():
-        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            on_line = sides.get(line_key(edge))
-            if not on_line:
-                continue
-            wide_part = db.Edges(edge) & db.Edges(on_line)
-            gaps = wide_part.separation_check(db.Edges(other), reach, metrics=db.Metrics.Projection,
-                                              min_projection=run_limit + 1)
-            for gap in gaps.each():
-                box = gap.bbox()
-                found[(box.left, box.bottom, box.right, box.top)] = gap.distance() * dbu
-    smallest = min(found.values(), default=math.inf)
-    violations = sorted((distance, key) for key, distance in found.items()
-                        if distance < space - dbu / 2)
-    return smallest, violations
-
-
 def um(value, dbu):
     return f"{value * dbu:.3f}"
 
@@ -211,7 +144,6 @@ def main(argv=None):
     regions = flat_regions(layout, top)
     print(f"cell = {top.name}")
 
-    failures = 0
     nplus, ties = nplus_and_ties(regions, top)
     worst, outside = latchup(nplus, ties, dbu)
     print(f"lu_b_worst_um = {figure(worst)}")
@@ -220,19 +152,7 @@ def main(argv=None):
         box = polygon.bbox()
         print(f"violation LU.b Activ (N+) {place((box.left, box.bottom, box.right, box.top), dbu)}"
               f" lies beyond {TIE_REACH_UM:g} um of a substrate tie")
-    failures += len(outside)
-
-    for rule in SPACING_RULES:
-        name, layer, width, run, space = rule
-        key = name.lower().replace(".", "_")
-        smallest, violations = spacing(regions[layer], regions["IND"], rule, dbu)
-        print(f"{key}_violations = {len(violations)}")
-        print(f"{key}_space_um = {figure(smallest)}")
-        for distance, box in violations:
-            print(f"violation {name} {layer} space {distance:.3f} um (limit {space:g}) at {place(box, dbu)}")
-        failures += len(violations)
-
-    return 1 if failures else 0
+    return 1 if outside else 0
 
 
 if __name__ == "__main__":

@@ -97,7 +97,7 @@ make test       # netlists, layout, logic image, unit tests, rules check and sig
 | `make model CORNER=ss_cold` | block parameters at that corner, then DNL, INL and the spectrum of the model with and without trim, and the datasheet's two model plots in `doc/` |
 | `make flow` | the sequencer and correction adder through the kit's stock OpenROAD flow (`make flow-bench` prints the slacks and route violations) |
 | `make sim BENCH=settle CORNER=ss_cold` | one bench at one corner |
-| `make layout`, `make rules` | draws the residue stage, and measures the GDS against LU.b and the wide-metal spacing rules |
+| `make layout`, `make rules` | draws the residue stage, and measures every N+ area of the GDS against LU.b |
 | `make mismatch`, `make settle-plot`, `make crossings`, `make overlap` | runs outside CI: offset and full-scale gain over four mismatch samples, the settling plot, the crossing corners and the overlapping pin phases |
 
 CI runs `.ci/run`, which calls `make setup` and `make test`.
