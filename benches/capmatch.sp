@@ -33,6 +33,12 @@ vtb4 tb4 0 {vdd}
 
 xnet xp xn sbp sbn outp outn hp hn bp bn vcm t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 capnet
 
+* The series nodes sp and sn reach vcm only through the off bleed devices, whose leakage is far below
+* gmin, so the operating point failed gmin and source stepping and came from ngspice's transient
+* fallback. A 1 TOhm shunt on every node gives them a DC path; spare_steps at tt is the same to seven
+* digits.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 setplot const
