@@ -35,7 +35,7 @@ setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync python3 python3-pip >/dev/null
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
-	@for tool in ngspice xschem iverilog vvp yosys magic klayout signoff; do \
+	@for tool in ngspice xschem iverilog vvp yosys magic klayout sta signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@$${PYTHON_EXE:-false} -c 'import klayout.db' 2>/dev/null || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }

@@ -24,9 +24,9 @@ $(FLOW_REPORTS)/6_corner_slack.rpt: $(FLOW_SOURCES)
 	  || { rm -f $@; tail -n 40 $(FLOW_WORK)/flow.log >&2; echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }
 	@test -s $@ || { echo "flow wrote no corner slack report" >&2; exit 1; }
 
-flow-bench: flow
+flow-bench: flow build/logic/power.rpt
 	@python3 tools/flow_figures.py --slack $(FLOW_REPORTS)/6_corner_slack.rpt \
-	  --route-log $(FLOW_LOGS)/5_2_route.log
+	  --route-log $(FLOW_LOGS)/5_2_route.log --power build/logic/power.rpt
 
 # The gate netlist takes a module name of its own, because the textbook instance
 # of the bench stays RTL at five cycles.
@@ -45,3 +45,22 @@ logic-bench-gates: $(LOGIC_RTL) tests/logic/tb_logic.sv build/logic/shortcycle_l
 	  if [ $$status -ne 0 ] || ! tail -n 1 bench_gates.log | grep -q '^unknown_outputs = 0$$' \
 	    || ! grep -q '^failures = 0$$' bench_gates.log; then \
 	    echo "gate-level logic bench failed or did not complete" >&2; exit 1; fi; }
+
+# Power of the routed logic at typical (1.2 V, 25 C) and the 1.5 MHz clock, with the switching activity
+# of 32 conversions of a full-scale sine on the routed netlist
+KIT_LIB := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+build/logic/activity.vcd: tests/logic/tb_activity.sv tests/logic/tb_logic.sv build/logic/shortcycle_logic_gates.v
+	@rm -f $@
+	@iverilog -g2012 -s tb_activity -o build/logic/tb_activity.vvp $^ \
+	  $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v 2> build/logic/iverilog_activity.log \
+	  || { cat build/logic/iverilog_activity.log >&2; exit 1; }
+	@cd build/logic && { vvp -n tb_activity.vvp > activity.log; status=$$?; \
+	  if [ $$status -ne 0 ] || ! grep -q '^conversions = 32$$' activity.log; then \
+	    cat activity.log >&2; rm -f activity.vcd; echo "logic activity run did not complete" >&2; exit 1; fi; }
+
+build/logic/power.rpt: build/logic/activity.vcd flow/power.tcl $(FLOW_REPORTS)/6_corner_slack.rpt
+	@POWER_TYPICAL_LIB=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib POWER_NETLIST=$(FLOW_RESULTS)/6_final.v \
+	  POWER_SPEF=$(FLOW_RESULTS)/6_final.spef POWER_SDC=$(CURDIR)/flow/constraint.sdc POWER_ACTIVITY=$< \
+	  sta -no_init -exit flow/power.tcl > $@.log 2>&1 || { cat $@.log >&2; rm -f $@; exit 1; }
+	@mv $@.log $@

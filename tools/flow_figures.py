@@ -12,6 +12,10 @@ CHECKS = ("setup", "hold")
 
 SLACK_LINE = re.compile(r"(\w+) (setup|hold) worst slack (\S+) ns")
 VIOLATION_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$")
+POWER_TOTAL = re.compile(r"Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%")
+UNANNOTATED = re.compile(r"unannotated\s+(\d+)")
+# the logic runs from the macro's supply, at the typical library's 1.2 V
+TYPICAL_VDD = 1.2
 
 
 class ReportError(Exception):
@@ -68,15 +72,36 @@ def route_violations(text):
     return int(counts[-1])
 
 
+def logic_power(text):
+    """Total power in watts from OpenSTA's report_power, once every pin has its activity from the run."""
+    unannotated = UNANNOTATED.findall(text)
+    if not unannotated:
+        raise ReportError("the power report has no activity annotation count")
+    if int(unannotated[-1]):
+        raise ReportError(f"{unannotated[-1]} pins have no activity from the gate-level run")
+    totals = POWER_TOTAL.findall(text)
+    if len(totals) != 1:
+        raise ReportError(f"the power report has {len(totals)} total rows, not one")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0])
+    except ValueError:
+        raise ReportError(f"the power report's total row is not numbers: {totals[0]}") from None
+    if total <= 0 or not math.isclose(total, internal + switching + leakage, rel_tol=1e-3):
+        raise ReportError(f"the power report's total {total} is not the sum of its parts")
+    return total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--slack", required=True, help="per-corner slack report of the final stage")
     parser.add_argument("--route-log", required=True, help="log of the detailed route step")
+    parser.add_argument("--power", help="OpenSTA's power report of the routed logic at typical")
     args = parser.parse_args(argv)
 
     try:
         slacks = corner_slacks(read(args.slack))
         violations = route_violations(read(args.route_log))
+        power = logic_power(read(args.power)) if args.power else None
     except ReportError as error:
         print(f"flow_figures: {error}", file=sys.stderr)
         return 1
@@ -86,6 +111,9 @@ def main(argv=None):
     print(f"setup_slack_ns = {worst(slacks, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst(slacks, 'hold'):.4f}")
     print(f"route_violations = {violations}")
+    if power is not None:
+        print(f"logic_power_uw = {1e6 * power:.3f}")
+        print(f"logic_current_ua = {1e6 * power / TYPICAL_VDD:.3f}")
     return 0
 
 

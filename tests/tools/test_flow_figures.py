@@ -115,3 +115,60 @@ def test_route_log_without_a_count_fails(tmp_path, capsys, text):
     status, output = run(tmp_path, capsys, REPORT, text)
     assert status != 0
     assert " = " not in output
+
+
+def power_report(total="4.796320e-06", unannotated=0):
+    return f"""Annotated 653 pin activities.
+vcd           653
+unannotated     {unannotated}
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           2.911614e-06 1.317910e-07 1.608207e-08 3.059487e-06  63.8%
+Combinational        2.303711e-07 3.083875e-07 2.086808e-08 5.596267e-07  11.7%
+Clock                5.659584e-07 6.068446e-07 4.404064e-09 1.177207e-06  24.5%
+------------------------------------------------------------------------
+Total                3.707943e-06 1.047023e-06 4.135422e-08 {total} 100.0%
+                            77.3%        21.8%         0.9%
+"""
+
+
+def run_power(tmp_path, capsys, power_text):
+    power = tmp_path / "power.rpt"
+    power.write_text(power_text)
+    slack = tmp_path / "6_corner_slack.rpt"
+    route = tmp_path / "5_2_route.log"
+    slack.write_text(REPORT)
+    route.write_text(ROUTE_LOG)
+    status = flow_figures.main(["--slack", str(slack), "--route-log", str(route), "--power", str(power)])
+    return status, capsys.readouterr()
+
+
+def test_power_in_microwatts_and_current_at_typical(tmp_path, capsys):
+    status, out = run_power(tmp_path, capsys, power_report())
+    assert status == 0
+    values = figures(out.out)
+    assert float(values["logic_power_uw"]) == pytest.approx(4.796, abs=0.001)
+    assert float(values["logic_current_ua"]) == pytest.approx(4.796 / 1.2, abs=0.001)
+
+
+@pytest.mark.parametrize("text", [
+    power_report(unannotated=12),
+    power_report(total="9.6e-06"),
+    power_report().replace("Total  ", "Sum    "),
+    power_report().replace("unannotated     0\n", ""),
+    power_report() + power_report(),
+    "",
+])
+def test_unannotated_or_garbled_power_report_fails(tmp_path, capsys, text):
+    status, out = run_power(tmp_path, capsys, text)
+    assert status == 1 and "logic_power_uw" not in out.out
+
+
+def test_missing_power_report_fails(tmp_path, capsys):
+    slack = tmp_path / "6_corner_slack.rpt"
+    route = tmp_path / "5_2_route.log"
+    slack.write_text(REPORT)
+    route.write_text(ROUTE_LOG)
+    assert flow_figures.main(["--slack", str(slack), "--route-log", str(route),
+                              "--power", str(tmp_path / "absent.rpt")]) == 1
