@@ -4,7 +4,7 @@
 CROSSINGS_OUT := build/signoff/crossings
 OVERLAP_OUT := build/signoff/overlap
 
-.PHONY: crossings overlap mismatch
+.PHONY: crossings overlap mismatch offset-blocks
 
 MISMATCH_OUT := build/signoff/mismatch
 
@@ -31,3 +31,11 @@ PLOTS_OUT := build/signoff/plots
 .PHONY: settle-plot
 settle-plot: netlist extracted
 	DATASHEET_PLOTS=1 signoff sim margins/plots.toml settleplot --corner $(CORNER) --out $(PLOTS_OUT)
+
+# the offset of two fixed-seed dies at tt split by block, each block with its own draws and the others quiet
+OFFSET_OUT := build/signoff/offset
+
+offset-blocks: build
+	-signoff run margins/offset.toml --only spec -j 2 --out $(OFFSET_OUT)
+	@test -s $(OFFSET_OUT)/spec/table.md && grep -q "tt sample" $(OFFSET_OUT)/spec/table.md
+	@cat $(OFFSET_OUT)/spec/table.md
