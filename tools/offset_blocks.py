@@ -21,8 +21,8 @@ import adc_codes
 import spice_runs
 import stage_deck
 
-GROUPS = ("pair", "mirrors", "boost_pcas", "boost_ncas", "boost_refs", "cmfb", "capacitors", "switches", "bias",
-          "latches", "kit_cells")
+GROUPS = ("pair", "mirrors", "boost_pcas_inputs", "boost_pcas", "boost_ncas", "boost_refs", "cmfb", "capacitors",
+          "switches", "bias", "latches", "kit_cells")
 # Nets of the OTA's gain-boost amplifiers: those of the PMOS cascodes' amplifiers, of the NMOS cascodes'
 # amplifiers and of their shared references.
 BOOSTER_NETS = {"boost_pcas": {f"xota_{net}" for net in ("tbp", "tbn", "dbp", "dbn", "gpp", "gpn")},
@@ -56,6 +56,9 @@ def core_group(nets, model):
     drain, gate, source, _ = nets
     if model == "sg13_lv_nmos" and gate in ("gp", "gn") and {drain, source} & {"xota_foldp", "xota_foldn"}:
         return "pair"
+    tails = {"xota_tbp", "xota_tbn"}
+    if model == "sg13_lv_nmos" and {drain, source} & tails and gate != "vbn":
+        return "boost_pcas_inputs"
     for group, names in BOOSTER_NETS.items():
         if {drain, source} & names:
             return group

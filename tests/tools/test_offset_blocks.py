@@ -20,7 +20,7 @@ XMN a en b vss sg13_lv_nmos w={wn} l={l} ng=1 m=1
 .ends
 """
 
-GROUPS = ["pair", "mirrors", "boost_pcas", "boost_ncas", "boost_refs", "cmfb", "switches", "cmfb", "capacitors",
+GROUPS = ["pair", "mirrors", "boost_pcas_inputs", "boost_ncas", "boost_refs", "cmfb", "switches", "cmfb", "capacitors",
           "switches"]
 
 
