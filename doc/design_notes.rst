@@ -494,7 +494,7 @@ Offset of a die traced block by block
 -------------------------------------
 
 Four dies read -10, -11, +20 and -22 LSB at 0 V, about four times what the OTA's input pair alone
-explains. ``make offset-blocks`` (margins/offset.toml, commit d0c54ef, extracted stage at tt) takes two
+explains. ``make offset-blocks`` (margins/offset.toml, commit 2683e84, extracted stage at tt) takes two
 fixed-seed dies and, for each block, runs a deck in which only that block keeps its own draws. Each deck
 tracks 0 V and runs one cycle with decision 0, so the residue stored after it is the converter's
 input-referred offset to first order (every later cycle doubles the input and the offset together). The
@@ -507,7 +507,7 @@ draws of the sequence instead of its own. With mm_ok=0 on every device outside t
 alone gave -3.51 and -0.90 mV where its own draws give -5.29 and -1.17 mV. We quiet a block instead: a
 MOS keeps its draws with the kit's mismatch sigmas scoped down to 1e-30 around it, and a MIM capacitor is
 the kit's cap_cmim with mm_ok=0 beside two 1 POhm resistors that take its two draws (the kit's cap_cmim
-draws twice, which a test of three devices in a row showed). The parts then add up to the whole die.
+draws twice, which a deck of three devices in a row showed). The parts then add up to the whole die.
 
 .. list-table:: Input-referred offset by block (mV)
    :header-rows: 1
@@ -524,10 +524,14 @@ draws twice, which a test of three devices in a row showed). The parts then add 
      - 9
      - -1.52
      - +2.43
-   * - boosters of the PMOS cascodes
-     - 10
-     - -2.87
-     - -11.64
+   * - input devices of the PMOS cascodes' boosters (0.3 um / 0.13 um)
+     - 4
+     - -2.99
+     - -11.56
+   * - tails and loads of the same boosters
+     - 6
+     - +0.10
+     - +0.01
    * - boosters of the NMOS cascodes
      - 10
      - -0.16
@@ -539,15 +543,15 @@ draws twice, which a test of three devices in a row showed). The parts then add 
    * - CMFB, capacitors, bias mirror, latches, kit cells
      - 592 and the kit cells
      - -0.03
-     - +0.02
+     - +0.01
    * - switches (transmission gates, trim switches)
      - 44
      - +0.20
      - +0.50
    * - sum of the parts
      -
-     - -9.67
-     - -10.07
+     - -9.69
+     - -9.98
    * - whole die
      -
      - -9.67
@@ -557,19 +561,17 @@ draws twice, which a test of three devices in a row showed). The parts then add 
      - -2.29
      - -2.59
 
-With the three booster groups taken as one block the parts came within 0.02 and 0.001 mV of the whole
-on the same dies. Split three ways they miss by 0.36 mV on die 2, whose PMOS-cascode boosters move the
+With all booster devices taken as one block, an earlier run of the same dies put the parts within 0.02
+and 0.001 mV of the whole. Split as above they miss by 0.45 mV on die 2, whose booster inputs move the
 folding nodes far enough for the parts to interact. The residue is 4.2 to 4.3 times the reset offset in
-every row, as the four offsets that a cycle adds predict, so the OTA's own offset is the whole story and
+every row, as the four offsets that a cycle adds predict, so the OTA's own offset is the whole story, and
 it is 2.3 to 2.6 mV on these dies, not the pair's 0.9 mV.
 
-Most of it comes from four devices. A hand run of die 2 with only the PMOS-cascode boosters' input
-devices (0.3 um / 0.13 um) keeping their draws gave -11.56 mV, and the same boosters' tails and loads
-+0.01 mV. At that size the kit's 3.9 mV um gives 20 mV of threshold spread a device, so each booster
-holds its folding node about 28 mV (one sigma) away from its twin, and the folding nodes are the drains
-of the input pair and of the top sources. The inputs are short and narrow on purpose: their Vgs must
-exceed the PMOS cascode's Vsg by about 0.1 V to keep them saturated (see "Plain folded cascode short of
-gain"), and a longer or wider device at the same current has a smaller Vgs. Scaling each of these
-boosters four times in current and width at the same density keeps the headroom and halves their part;
-we leave that for the booster change that the 250 kS/s range makes anyway, so the offset stays as
-measured here and the datasheet states it with its spread.
+Most of it comes from the four booster inputs. At 0.3 um / 0.13 um the kit's 3.9 mV um gives each one
+20 mV of threshold spread, so each booster holds its folding node about 28 mV (one sigma) away from its
+twin, and the folding nodes are the drains of the input pair and of the top sources. The inputs are short
+and narrow on purpose: their Vgs must exceed the PMOS cascode's Vsg by about 0.1 V to keep them saturated
+(see "Plain folded cascode short of gain"), and a longer or wider device at the same current has a
+smaller Vgs. Scaling each of these boosters four times in current and width at the same density keeps
+the headroom and halves their part. We leave that for the booster change that the 250 kS/s range makes
+anyway, so the offset stays as measured here and the datasheet states it with its spread.
