@@ -561,9 +561,8 @@ draws twice, which a deck of three devices in a row showed). The parts then add 
      - -2.29
      - -2.59
 
-With all booster devices taken as one block, an earlier run of the same dies put the parts within 0.02
-and 0.001 mV of the whole. Split as above they miss by 0.45 mV on die 2, whose booster inputs move the
-folding nodes far enough for the parts to interact. The residue is 4.2 to 4.3 times the reset offset in
+The parts come within 0.02 mV of the whole on die 1 and miss by 0.45 mV on die 2, whose booster inputs
+move the folding nodes far enough for the blocks' shares to interact. The residue is 4.2 to 4.3 times the reset offset in
 every row, as the four offsets that a cycle adds predict, so the OTA's own offset is the whole story, and
 it is 2.3 to 2.6 mV on these dies, not the pair's 0.9 mV.
 
