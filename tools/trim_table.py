@@ -61,30 +61,32 @@ def stage_body(code, root, amplitude=False, pairs=tuple(PATHS)):
 
 
 def network_body(vdd):
-    """The extracted stage with its OTA biased and its switches in the amplify state: AC current into x
-    from the output (Cf with the trim) and from sb (Cs), code by code."""
+    """The extracted stage with its OTA biased and its switches in the amplify state: AC voltage on x, and
+    the currents that it drives into the output (Cf with the trim) and into sb (Cs), code by code."""
     lines = ["vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "ib vdd ibias 10u",
              "xbias ibias vbn vbnc vbp vbpc vcmi vdd 0 bias_mirror",
-             "vx xp 0 dc {vdd/2-0.05}", "vxn xn 0 dc {vdd/2-0.05}",
-             "vout outp 0 dc {vdd/2} ac 0", "vo outn 0 {vdd/2}",
-             "vsb sbp 0 dc {vdd/2} ac 0", "vs sbn 0 {vdd/2}",
+             "vx xp 0 dc {vdd/2-0.05} ac 1", "vxn xn 0 dc {vdd/2-0.05}",
+             "vout outp 0 {vdd/2}", "vo outn 0 {vdd/2}",
+             "vsb sbp 0 {vdd/2}", "vs sbn 0 {vdd/2}",
              "vop op 0 {vdd/2}", "von on 0 {vdd/2}",
              "vhp hp 0 dc {vdd/2} ac 0", "vhn hn 0 {vdd/2}", "vbp bp 0 {vdd/2}", "vbn bn 0 {vdd/2}",
              "vp1 p1 0 0", "vp1b p1b 0 {vdd}", "vp2 p2 0 {vdd}", "vp2b p2b 0 0", "vpre pre 0 0", "vpreb preb 0 {vdd}"]
     lines += [f"vt{bit} t{bit} 0 0" for bit in range(5)] + [f"vtb{bit} tb{bit} 0 {{vdd}}" for bit in range(5)]
+    # Every operating point here went through gmin stepping after the direct Newton's itl1 iterations had
+    # failed, so noopiter starts there. One AC run serves both plates: the currents that x drives into the
+    # output and into sb gave every code's gain within 5e-7 of runs that drove each plate and read x.
     lines += ["xcore vcmi vcmi op on outp outn xp xn sbp sbn hp hn bp bn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b pre preb",
               "+ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 residue_core",
-              ".option rshunt=1e12", ".control", "set num_threads=1"]
+              ".option rshunt=1e12 noopiter", ".control", "set num_threads=1"]
     for code in CODES:
         for bit in range(5):
             on = (code >> bit) & 1
             lines += [f"alter vt{bit} dc = {vdd if on else 0}", f"alter vtb{bit} dc = {0 if on else vdd}"]
+        lines.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
         for plate, source in (("f", "vout"), ("s", "vsb")):
-            other = "vsb" if source == "vout" else "vout"
-            lines += [f"alter {source} ac = 1", f"alter {other} ac = 0", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                      f"let c{plate}_{code} = abs(imag(i(vx)))/(2*pi*{FREQUENCY:g})", f"print c{plate}_{code}"]
+            lines += [f"let c{plate}_{code} = abs(imag(i({source})))/(2*pi*{FREQUENCY:g})", f"print c{plate}_{code}"]
     # Ch, for the noise estimate
-    lines += ["alter vout ac = 0", "alter vsb ac = 0", "alter vhp ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+    lines += ["alter vx ac = 0", "alter vhp ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
               f"let ch = abs(imag(i(vbp)))/(2*pi*{FREQUENCY:g})", "print ch", ".endc"]
     return "\n".join(lines)
 

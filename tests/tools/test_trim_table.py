@@ -152,3 +152,20 @@ def test_upper_pair_deck_has_no_lower_paths():
     # the amplitude paths need la for the offset, never lb
     amplitude = trim_table.stage_body(16, Path("/nonexistent"), amplitude=True, pairs=trim_table.UPPER)
     assert "xla " in amplitude and "xlb " not in amplitude and "meas tran r_lb" not in amplitude
+
+
+def test_network_reads_both_plates_of_each_code_from_one_ac_run():
+    lines = trim_table.network_body(1.2).splitlines()
+    runs = [number for number, line in enumerate(lines) if line.startswith("ac ")]
+    assert len(runs) == len(trim_table.CODES) + 1
+    assert "noopiter" in next(line for line in lines if line.startswith(".option"))
+    assert any(line.startswith("vx xp 0 ") and line.endswith(" ac 1") for line in lines)
+    # code 5 sets bits 0 and 2 before its run, and Cf comes from the output's source, Cs from sb's
+    run = runs[5]
+    bits = {line.split()[1]: line.split()[-1] for line in lines[runs[4] + 1:run] if line.startswith("alter vt")}
+    assert bits == {"vt0": "1.2", "vtb0": "0", "vt1": "0", "vtb1": "1.2", "vt2": "1.2", "vtb2": "0",
+                    "vt3": "0", "vtb3": "1.2", "vt4": "0", "vtb4": "1.2"}
+    assert lines[run + 1] == "let cf_5 = abs(imag(i(vout)))/(2*pi*1e+06)"
+    assert lines[run + 3] == "let cs_5 = abs(imag(i(vsb)))/(2*pi*1e+06)"
+    # Ch is read with x quiet
+    assert lines[runs[-1] - 2:runs[-1]] == ["alter vx ac = 0", "alter vhp ac = 1"]
