@@ -1,5 +1,5 @@
 * startup: supply ramp from zero charge, clocked, and the wake-up time (written by tools/stage_deck.py)
-.option reltol=5e-4 abstol=1e-10 rshunt=1e12
+.option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu
 .include ../spice/shortcycle_adc.spice
 vdd vdd 0 pwl(0 0 1e-05 {vdd})
 ecm vcm 0 vdd 0 0.5
@@ -49,7 +49,7 @@ xllmst llmst llqbst vdd 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(outpst) v(outnst) v(vcm) v(xst.xcore.cmfb) v(xst.vbp) v(xst.vbn) v(vcmist) v(vdd)
-tran 5n 3e-05 uic
+tran 5n 3e-05 0 2e-08 uic
 let cm_st = (v(outpst) + v(outnst))/2 - v(vcm)
 let t = 1.031e-05
 let late_wake_ramp_us = 1e-05

@@ -260,7 +260,11 @@ def conversions(first, count, vin):
 # the run at 1e-4, so it runs there; a netlist change that makes it stop shows as a failed startup row, and
 # the deck then goes back to 1e-4. The wake deck stays at reltol 3e-4 with abstol 100 pA.
 WAKE_OPTIONS = ".option reltol=3e-4 abstol=1e-10 rshunt=1e12"
-STARTUP_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12"
+# The startup deck takes KLU and a 20 ns step limit (tran's 5 ns step set 5 ns before): about a quarter of
+# its time points were 5 ns steps in the quiet part of each phase. trtol 20 halved the time points but
+# stopped the deck at ss_cold, 25 ns after a rise of phi1 (design notes).
+STARTUP_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu"
+STARTUP_STEP = 20e-9
 
 STARTUP_TITLE = "* startup: supply ramp from zero charge, clocked, and the wake-up time (written by tools/stage_deck.py)"
 RAMP = 10e-6
@@ -306,7 +310,7 @@ def startup_deck():
     lines += instance("st", 0.0615, hold, amp, bits, ramp=True)
     lines += [".control", "set num_threads=1",
               "save v(outpst) v(outnst) v(vcm) v(xst.xcore.cmfb) v(xst.vbp) v(xst.vbn) v(vcmist) v(vdd)",
-              f"tran 5n {STARTUP_END:.5g} uic"]
+              f"tran 5n {STARTUP_END:.5g} 0 {STARTUP_STEP:.5g} uic"]
     lines += wake_measure("st", RAMP, STARTUP_RELEASE, "wake_ramp_us")
     lines += wake_measure("st", STARTUP_RELEASE, STARTUP_END, "wake_release_us")
     lines += [f"meas tran cm_last avg cm_st from={STARTUP_END - PERIOD:.7g} to={STARTUP_END:.5g}",

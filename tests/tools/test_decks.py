@@ -111,3 +111,15 @@ def test_a_rerun_that_stops_again_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"b", "b_fallback1", "b_fallback2"}))
     with pytest.raises(MeasurementError):
         spice_runs.run(_decks(tmp_path, ["a", "b"]), 2, together=True)
+
+
+def test_startup_deck_keeps_its_ramp_and_window():
+    lines = stage_deck.startup_deck().splitlines()
+    assert "vdd vdd 0 pwl(0 0 1e-05 {vdd})" in lines
+    assert any(line.startswith("vrst rsts 0 pwl(0 0 1.1e-05 0 ") for line in lines)
+    # the step limit is the fourth number of tran, after a zero start
+    tstep, stop, start, limit = next(line for line in lines if line.startswith("tran ")).split()[1:5]
+    assert (float(stop), float(start), float(limit)) == (30e-6, 0.0, 20e-9)
+    # the figure is the common mode over the period that ends 20 us after the ramp
+    assert "meas tran cm_last avg cm_st from=2.93333e-05 to=3e-05" in lines
+    assert "klu" in lines[1].split()
