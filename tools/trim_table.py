@@ -9,6 +9,7 @@ because a transient of every code costs about two CPU-hours a corner. The trim b
 against a transient at the code that the procedure chose.
 """
 
+import re
 import sys
 from dataclasses import dataclass
 
@@ -60,9 +61,8 @@ def stage_body(code, root, amplitude=False, pairs=tuple(PATHS)):
     return "\n".join(lines)
 
 
-def network_body(vdd):
-    """The extracted stage with its OTA biased and its switches in the amplify state: AC voltage on x, and
-    the currents that it drives into the output (Cf with the trim) and into sb (Cs), code by code."""
+def network_circuit():
+    """The extracted stage with its OTA biased and its switches in the amplify state, at code 0."""
     lines = ["vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}", "ib vdd ibias 10u",
              "xbias ibias vbn vbnc vbp vbpc vcmi vdd 0 bias_mirror",
              "vx xp 0 dc {vdd/2-0.05} ac 1", "vxn xn 0 dc {vdd/2-0.05}",
@@ -72,12 +72,37 @@ def network_body(vdd):
              "vhp hp 0 dc {vdd/2} ac 0", "vhn hn 0 {vdd/2}", "vbp bp 0 {vdd/2}", "vbn bn 0 {vdd/2}",
              "vp1 p1 0 0", "vp1b p1b 0 {vdd}", "vp2 p2 0 {vdd}", "vp2b p2b 0 0", "vpre pre 0 0", "vpreb preb 0 {vdd}"]
     lines += [f"vt{bit} t{bit} 0 0" for bit in range(5)] + [f"vtb{bit} tb{bit} 0 {{vdd}}" for bit in range(5)]
-    # Every operating point here went through gmin stepping after the direct Newton's itl1 iterations had
-    # failed, so noopiter starts there. One AC run serves both plates: the currents that x drives into the
-    # output and into sb gave every code's gain within 5e-7 of runs that drove each plate and read x.
-    lines += ["xcore vcmi vcmi op on outp outn xp xn sbp sbn hp hn bp bn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b pre preb",
-              "+ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 residue_core",
-              ".option rshunt=1e12 noopiter", ".control", "set num_threads=1"]
+    return lines + ["xcore vcmi vcmi op on outp outn xp xn sbp sbn hp hn bp bn vcm vbn vbnc vbp vbpc p1 p1b p2 p2b pre preb",
+                    "+ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 vdd 0 residue_core"]
+
+
+def operating_point_body():
+    """The network's circuit at code 0 with every node voltage of its operating point printed."""
+    return "\n".join(network_circuit() + [".option rshunt=1e12 noopiter", ".control", "set num_threads=1", "op",
+                                           "print all", ".endc"])
+
+
+NODE_VOLTAGE = re.compile(r"(?m)^([a-z0-9_.]+) = (-?[0-9.]+e[+-][0-9]+)$")
+
+
+def nodesets(text):
+    """.nodeset lines from the node voltages of an operating point run; device-internal nodes and branch
+    currents, whose names carry a #, are left out."""
+    lines = [f".nodeset v({name})={value}" for name, value in NODE_VOLTAGE.findall(text)]
+    if not any(line.startswith(".nodeset v(vbp)=") for line in lines):
+        raise adc_codes.MeasurementError("the network's operating point printed no bias voltages")
+    return lines
+
+
+def network_body(vdd, guesses=()):
+    """AC voltage on x, and the currents that it drives into the output (Cf with the trim) and into sb (Cs),
+    code by code; guesses are .nodeset lines for every operating point."""
+    # One AC run serves both plates: the currents that x drives into the output and into sb gave every
+    # code's gain within 5e-7 of runs that drove each plate and read x. Without guesses every operating point
+    # failed the direct Newton and went on to gmin stepping, about 1800 iterations each at ss_cold, so
+    # noopiter starts there; with the node voltages of code 0 as nodesets each takes about 13.
+    lines = network_circuit() + list(guesses)
+    lines += [".option rshunt=1e12" + ("" if guesses else " noopiter"), ".control", "set num_threads=1"]
     for code in CODES:
         for bit in range(5):
             on = (code >> bit) & 1
@@ -175,7 +200,8 @@ def amplitude_gains(values):
 
 def table(setting, amplitude=False, pairs=tuple(PATHS)):
     """dG of every code at both break points, from the network and the anchor's transient."""
-    decks = [setting.deck("network", network_body(setting.vdd)),
+    point, = spice_runs.run([setting.deck("network_op", operating_point_body())])
+    decks = [setting.deck("network", network_body(setting.vdd, nodesets(point))),
              setting.deck(f"stage{ANCHOR}", stage_body(ANCHOR, setting.root, amplitude, pairs))]
     texts = spice_runs.run(decks, together=True)
     gain = network_gain(texts[0])

@@ -23,6 +23,11 @@ def network_log(gain=GAIN):
     return "".join(f"cf_{code} = 1e-12\ncs_{code} = {(gain[code] - 1) * 1e-12:.12e}\n" for code in range(32)) + "ch = 2e-12\n"
 
 
+# an excerpt of ngspice's print all after op
+OPERATING_POINT = ("bn = 5.400000e-01\nvbp = 5.745739e-01\nxbias.su = 4.123000e-03\nxcore.x12 = -1.250000e-02\n"
+                   "n.xbias.xmn1.nsg13_lv_nmos#gp = 4.562796e-01\nvdd#branch = -1.034000e-05\n")
+
+
 def stage_log(upper, lower, first=None):
     """Stored residues whose break steps are upper and lower dG in %, and first-cycle residues."""
     text = (f"r_ua = {upper / 200}\nr_ub = {-upper / 200}\n"
@@ -36,21 +41,23 @@ def fake_runs(monkeypatch, upper, lower, first=None):
     decks = []
 
     def run(paths, workers=1, together=False):
-        assert together, "the network and the anchor make one table and must rerun together"
         assert workers == 1
         decks.extend(path.name for path in paths)
+        if [path.name for path in paths] == ["network_op"]:
+            return [OPERATING_POINT]
+        assert together, "the network and the anchor make one table and must rerun together"
         return [network_log() if path.name == "network" else stage_log(upper, lower, first) for path in paths]
 
     monkeypatch.setattr(trim_table.spice_runs, "run", run)
     monkeypatch.setattr(trim_table, "stage_body", lambda code, root, amplitude=False, pairs=(): "")
-    monkeypatch.setattr(trim_table, "network_body", lambda vdd: "")
+    monkeypatch.setattr(trim_table, "network_body", lambda vdd, guesses=(): "")
     return decks
 
 
 def test_anchor_comes_out_as_measured(monkeypatch):
     decks = fake_runs(monkeypatch, 0.30, -0.10)
     result = trim_table.table(Setting())
-    assert decks == ["network", "stage16"]
+    assert decks == ["network_op", "network", "stage16"]
     assert result.upper[16] == pytest.approx(0.30)
     assert result.lower[16] == pytest.approx(-0.10)
 
@@ -169,3 +176,26 @@ def test_network_reads_both_plates_of_each_code_from_one_ac_run():
     assert lines[run + 3] == "let cs_5 = abs(imag(i(vsb)))/(2*pi*1e+06)"
     # Ch is read with x quiet
     assert lines[runs[-1] - 2:runs[-1]] == ["alter vx ac = 0", "alter vhp ac = 1"]
+
+
+def test_nodesets_take_every_node_voltage_and_no_device_node():
+    assert trim_table.nodesets(OPERATING_POINT) == [".nodeset v(bn)=5.400000e-01", ".nodeset v(vbp)=5.745739e-01",
+                                                    ".nodeset v(xbias.su)=4.123000e-03",
+                                                    ".nodeset v(xcore.x12)=-1.250000e-02"]
+    with pytest.raises(MeasurementError):
+        trim_table.nodesets("bn = 5.400000e-01\n")
+    with pytest.raises(MeasurementError):
+        trim_table.nodesets("")
+
+
+def test_guessed_operating_points_skip_noopiter():
+    guesses = trim_table.nodesets(OPERATING_POINT)
+    lines = trim_table.network_body(1.2, guesses).splitlines()
+    option = next(line for line in lines if line.startswith(".option"))
+    assert "noopiter" not in option and ".nodeset v(vbp)=5.745739e-01" in lines
+    assert lines.index(".nodeset v(vbp)=5.745739e-01") < lines.index(option)
+    # the operating point's deck is the same circuit, so a die keeps its draws
+    point = trim_table.operating_point_body().splitlines()
+    circuit = trim_table.network_circuit()
+    assert point[:len(circuit)] == circuit == lines[:len(circuit)]
+    assert point[-3:] == ["op", "print all", ".endc"]
