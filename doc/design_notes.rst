@@ -489,3 +489,119 @@ With the single anchor, the CI run of commit 31703b9 ended in SIGNOFF PASS but t
 pair alone for their tables and take the lower break as its mirror, because the trim bench's two pairs
 stayed within 0.002 % of each other at every corner in that run; the trim bench still runs both. The CI
 run of commit 5c399f0 took 190 CPU-minutes.
+
+CPU of the network deck
+-----------------------
+
+The trim network's AC deck, which the network, trim, model and convert benches all run, took 84 s of
+wall time at ss_cold and 15 s at tt inside the trim bench (signoff sim on commit 1a887c0). Each of its 65
+operating points (two for every code and one for Ch) failed the direct Newton after its itl1 iterations and
+went on to gmin stepping, which made 19500 iterations at tt and about 1800 an operating point at ss_cold,
+while the AC solutions themselves took under a second. Two changes took most of that away.
+
+The deck now drives x with the AC voltage and reads the currents that it drives into the output and into
+sb, so one AC run serves both plates of a code. In hand runs at tt every code's gain 1 + Cs/Cf stayed
+within 5e-7 of the old deck, which is 0.00005 % of dG. Driving the output and sb together, at 0 and 90
+degrees, and reading both plates from the current in x was tried first: the real part of the admittance
+through the trim switches reached 1.7e-4 of its imaginary part at code 31 and moved the gain by up to
+8.7e-5, about 0.009 % of dG, so it was not kept.
+
+The dG table then runs the same circuit once for its operating point at code 0 and passes every node
+voltage to the network deck as a nodeset, and each code's operating point converges in about 13 Newton
+iterations. The nodesets only guide the Newton iteration. In a hand run at ss_cold every capacitance came
+out the same to the printed seven digits, in 2.0 s of CPU against 37.5 s with noopiter alone, and the
+operating point's own deck takes about 1.5 s more. The circuit lines of both decks are the same, so a
+mismatch sample draws the same devices in both. The network bench still runs the deck alone, with
+noopiter, which sends each operating point straight to gmin stepping.
+
+The table compares signoff sim runs of the trim and model benches on commits 1a887c0 (before) and
+b81abfb (after), and of the network bench on commits 1a887c0 and f0d2c91. The network deck's time is
+read from the times of its files, and the bench's CPU is the user and system time of the whole run.
+
+=========================  ============  ============  ============  ============
+before / after             tt            ss_cold       ss_hot        ff_hot
+=========================  ============  ============  ============  ============
+trim, network deck (s)     15 / 3        84 / 4        16 / 4        14 / 3
+trim, bench CPU (s)        356 / 339     462 / 372     389 / 416     328 / 343
+model, network deck (s)    15 / 4        81 / 4        15 / 4        14 / 4
+model, bench CPU (s)       360 / 319     417 / 338     339 / 365     293 / 331
+network bench CPU (s)      16.9 / 8.3    80.3 / 45.4   18.3 / 8.9    16.6 / 8.2
+=========================  ============  ============  ============  ============
+
+The stage decks of both benches are unchanged, and the same decks took up to 14 % more or less time from
+one run to the other, because other simulations shared the machine. Every figure of the trim bench came out
+the same to its printed digits except ref_gain_error_pct at ff_hot (-0.06719 % against -0.06716 %), and the
+dG tables of the model bench moved by at most 1.2e-6 %. The model bench's procedure at ff_hot then took
+25621 conversions against 25109, and its sine figures moved by up to 0.025 dB (sfdr_untrimmed_db); its
+DNL, INL, missing codes and trim code stayed the same at every corner.
+
+Where the startup deck spends its CPU
+-------------------------------------
+
+A profile of the startup deck at tt (hand run of commit 1a887c0 with rusage) took 302 s of CPU for 20585
+accepted and 6652 rejected time points and 111294 Newton iterations, 85 % of it in the matrix load. The
+10 us ramp and the 20 us after it are 45 clock periods, and after the ramp each period costs about 520
+time points. 64 % of all points lie within 40 ns after a rise of phi1 or phi2, where the phase generator,
+the switch drivers and the latches switch one after the other, and 25 % were the 5 ns steps that tran's
+5 ns step set as the step limit in the quiet rest of each phase. The reset periods just after the ramp
+cost as much as the periods that convert (about 505 against 520 points), so the conversions in the window
+are not where the time goes, and the ramp's first five periods cost 170 points each, almost all of them
+5 ns steps.
+
+The deck now runs with KLU and a 20 ns step limit, and keeps its ramp, its release at 11 us and its
+reading 20 us after the ramp. signoff sim of the startup bench, CPU of the whole run (user and system),
+on commits 1a887c0 (before) and c920684 (after):
+
+========  ==============  =============  ===================  ===================
+corner    CPU before (s)  CPU after (s)  cm_error_mv before   cm_error_mv after
+========  ==============  =============  ===================  ===================
+tt        296.7           245.9          4.3290               4.3483
+ss_cold   313.7           250.1          9.1591               9.1873
+ss_hot    311.6           251.7          4.7787               4.7893
+ff_hot    307.4           229.1          0.9979               0.9922
+========  ==============  =============  ===================  ===================
+
+That is 16.3 CPU-minutes for four corners against 20.5, and the wake-up times stay 0 us at every corner.
+Of the 41 s saved at tt (hand runs with rusage), KLU took 17 s off the factor and solve times and the
+step limit 24 s off the load, with 3605 fewer accepted points.
+
+Neither the step limit nor the solver reaches the plan's 9 CPU-minutes for four corners. The 45 periods are
+fixed by the row's definition, and the phase edges alone make about two thirds of the time points, so even
+a deck with no quiet points left would take about 13 CPU-minutes at today's tolerances.
+
+Step control tried on the startup and stage decks
+-------------------------------------------------
+
+These were tried and not kept (hand runs of the decks that signoff sim wrote for commit 1a887c0):
+
+- Startup deck, trtol 20 with KLU and the 20 ns limit: 10110 accepted points against 16980, but it stopped
+  with a timestep too small at 29.35 us at tt, 12 ns after a rise of phi1. With a source that puts
+  breakpoints 10 and 21 ns after every rise of phi1 it ran at tt in 203 s with 4.366 mV, and then stopped at
+  ss_cold at 26.03 us, 25 ns after a rise of phi1.
+- Startup deck, itl4 30: the same 104661 iterations and the same figure as at itl4 10, so every time point
+  converged within ten iterations and the 28 % of rejected points are rejected by the truncation error.
+- Settle decks with a 20 ns step limit at tt. The short deck stopped at 0.678 us, 11.6 ns after a rise of
+  phi1. With the breakpoint source above it ran, but in 244 s against 238 s, and r_sh moved by 30 uV
+  (0.4397163 V against 0.4397462 V), which would have taken error_h from 0.0096 mV to about 0.041 mV. The
+  long twins took 13 % less CPU with their residues within 2 uV, and the hold twin 12 % more. The stored
+  residue of the hold pair's short twin follows the step sequence by tens of microvolts, so the stage decks
+  keep their 5 ns limit.
+
+Where the settle and model benches spend their CPU
+--------------------------------------------------
+
+The settle bench at tt (signoff sim on commit 1a887c0) took 370 s: about 263 s in the short deck, 73 s in
+the long twins and 30 s in the hold twin. The short deck holds seven stage instances (the three short
+twins and both kickback pairs) for 2.27 us, and four of them are the kickback pairs, so those pairs cost
+about 40 % of the bench. Each instance carries its own phase generator and switch drivers, and the time
+points follow their edges, about 565 a period in a hand run of the short deck with rusage (1926 accepted and
+641 rejected points, 10660 iterations at 21.5 ms each). The reset that every bench holds and the two periods
+of tracking fill 1.33 us of the 2.27 us. No deck of the settle bench was changed, because every change of
+the step sequence that we tried moved the hold pair's short twin by tens of microvolts (above).
+
+In hand runs at tt the model bench's threshold deck took 31 s of CPU (seven bisection transients, of
+which the operating point is under a tenth) and its noise deck 6 s, and one Icarus run of the model with the
+project's nominal parameter file took 27.5 s, most of it in the code-density ramp of 133693 conversions.
+The bench makes two such runs at every corner. The untrimmed run's ramp gives only
+the printed untrimmed DNL, INL and missing codes, which no row and no document uses, while its sine gives the
+datasheet's SNDR without trim. It was left as it is.
