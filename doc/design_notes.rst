@@ -547,6 +547,8 @@ the switch drivers and the latches switch one after the other, and 25 % were the
 cost as much as the periods that convert (about 505 against 520 points), so the conversions in the window
 are not where the time goes, and the ramp's first five periods cost 170 points each, almost all of them
 5 ns steps.
+The deck saves eight vectors, and the run took 301.6 s in all against 299.8 s of analysis, so what it
+saves costs nothing worth changing.
 
 The deck now runs with KLU and a 20 ns step limit, and keeps its ramp, its release at 11 us and its
 reading 20 us after the ramp. signoff sim of the startup bench, CPU of the whole run (user and system),
