@@ -169,6 +169,7 @@ KICKS = {"ka": 0.130, "kb": 0.120}
 def _stored(names, read, late):
     """Control lines that save and read the residue stored on Ch of each path."""
     saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in names)
+    # tran's 5 ns step is also the step limit. A 20 ns limit moved the hold pair's short twin by 30 uV.
     lines = [".control", "set num_threads=1", f"save {saves}", f"tran 5n {max(read, late) + 20e-9:.7g} uic"]
     for name in names:
         at = late if name[0] == "l" else read
