@@ -10,7 +10,7 @@ import trim_table
 
 def main():
     setting = spice_runs.Setting()
-    text, = spice_runs.run([setting.deck("network", trim_table.network_body(setting.vdd))])
+    text, = spice_runs.run([trim_table.network_deck(setting)])
     gain = trim_table.network_gain(text)
     # the network's own dG, with no loss of the stage
     table = {code: 100 * (value / 2 - 1) for code, value in gain.items()}

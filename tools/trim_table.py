@@ -198,10 +198,15 @@ def amplitude_gains(values):
     return changes
 
 
+def network_deck(setting):
+    """The network's AC deck, with the node voltages of its operating point at code 0 as nodesets."""
+    point, = spice_runs.run([setting.deck("network_op", operating_point_body())])
+    return setting.deck("network", network_body(setting.vdd, nodesets(point)))
+
+
 def table(setting, amplitude=False, pairs=tuple(PATHS)):
     """dG of every code at both break points, from the network and the anchor's transient."""
-    point, = spice_runs.run([setting.deck("network_op", operating_point_body())])
-    decks = [setting.deck("network", network_body(setting.vdd, nodesets(point))),
+    decks = [network_deck(setting),
              setting.deck(f"stage{ANCHOR}", stage_body(ANCHOR, setting.root, amplitude, pairs))]
     texts = spice_runs.run(decks, together=True)
     gain = network_gain(texts[0])
