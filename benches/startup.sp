@@ -27,14 +27,8 @@ rinstn instns instn 1k
 ibiasst bsrc ibiasst 10u
 vholdst holdsts 0 pwl(0 {0} 1.2429e-05 {0} 1.243e-05 {vdd} 1.9096e-05 {vdd} 1.9097e-05 {0} 2.0429e-05 {0} 2.043e-05 {vdd} 2.7096e-05 {vdd} 2.7097e-05 {0} 2.843e-05 {0} 2.8431e-05 {vdd} 3.5097e-05 {vdd} 3.5098e-05 {0})
 vampst ampsts 0 pwl(0 {0} 1.2767e-05 {0} 1.2768e-05 {vdd} 1.8768e-05 {vdd} 1.8769e-05 {0} 2.0768e-05 {0} 2.0769e-05 {vdd} 2.6768e-05 {vdd} 2.6769e-05 {0} 2.8768e-05 {0} 2.8769e-05 {vdd} 3.4768e-05 {vdd} 3.4769e-05 {0})
-xbhst holdst holdsts vdd 0 sg13g2_buf_1
-xbast ampst ampsts vdd 0 sg13g2_buf_1
 vqhst qhsts 0 pwl(0 {0} 1.4151e-05 {0} 1.4152e-05 {vdd} 1.4817e-05 {vdd} 1.4818e-05 {0} 1.8151e-05 {0} 1.8152e-05 {vdd} 2.0818e-05 {vdd} 2.0819e-05 {0} 2.2151e-05 {0} 2.2152e-05 {vdd} 2.2818e-05 {vdd} 2.2819e-05 {0} 2.6151e-05 {0} 2.6152e-05 {vdd} 2.8818e-05 {vdd} 2.8819e-05 {0} 3.0152e-05 {0} 3.0153e-05 {vdd} 3.0818e-05 {vdd} 3.0819e-05 {0} 3.4152e-05 {0} 3.4153e-05 {vdd})
-xbqhst qhst qhsts vdd 0 sg13g2_buf_1
-xiqhst qhbst qhst vdd 0 sg13g2_inv_1
 vqlst qlsts 0 pwl(0 {0} 1.2817e-05 {0} 1.2818e-05 {vdd} 1.7484e-05 {vdd} 1.7485e-05 {0} 1.8151e-05 {0} 1.8152e-05 {vdd} 2.5485e-05 {vdd} 2.5486e-05 {0} 2.6151e-05 {0} 2.6152e-05 {vdd} 3.3485e-05 {vdd} 3.3486e-05 {0} 3.4152e-05 {0} 3.4153e-05 {vdd})
-xbqlst qlst qlsts vdd 0 sg13g2_buf_1
-xiqlst qlbst qlst vdd 0 sg13g2_inv_1
 xst instp instn vrefp vcm vrefn ibiasst phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0
 + holdst ampst qhst qhbst qlst qlbst outpst outnst vcmist
 + p1est p1ebst p1st p1bst p2st p2bst strobest vdd 0 adc_analog
@@ -42,6 +36,12 @@ xlhst outpst outnst vcm vcmist vrefn vrefp vdd p1est p1ebst p1st p1bst
 + p2st p2bst strobest lhqst lhqbst vdd 0 latch_sa
 xllst outpst outnst vcm vcmist vrefp vrefn vdd p1est p1ebst p1st p1bst
 + p2st p2bst strobest llqst llqbst vdd 0 latch_sa
+xbhst holdst holdsts vdd 0 sg13g2_buf_1
+xbast ampst ampsts vdd 0 sg13g2_buf_1
+xbqhst qhst qhsts vdd 0 sg13g2_buf_1
+xiqhst qhbst qhst vdd 0 sg13g2_inv_1
+xbqlst qlst qlsts vdd 0 sg13g2_buf_1
+xiqlst qlbst qlst vdd 0 sg13g2_inv_1
 xlhlst lhlst lhqst vdd 0 sg13g2_inv_1
 xlhmst lhmst lhqbst vdd 0 sg13g2_inv_1
 xlllst lllst llqst vdd 0 sg13g2_inv_1

@@ -25,14 +25,8 @@ rindln indlns indln 1k
 ibiasdl bsrc ibiasdl 10u
 vholddl holddls 0 pwl(0 {0} 2.4284e-06 {0} 2.4294e-06 {vdd} 9.0954e-06 {vdd} 9.0964e-06 {0})
 vampdl ampdls 0 pwl(0 {0} 2.7668e-06 {0} 2.7678e-06 {vdd} 8.7671e-06 {vdd} 8.7681e-06 {0})
-xbhdl holddl holddls vdd 0 sg13g2_buf_1
-xbadl ampdl ampdls vdd 0 sg13g2_buf_1
 vqhdl qhdls 0 pwl(0 {0} 4.1502e-06 {0} 4.1512e-06 {vdd} 4.8169e-06 {vdd} 4.8179e-06 {0} 8.1504e-06 {0} 8.1514e-06 {vdd})
-xbqhdl qhdl qhdls vdd 0 sg13g2_buf_1
-xiqhdl qhbdl qhdl vdd 0 sg13g2_inv_1
 vqldl qldls 0 pwl(0 {0} 2.8168e-06 {0} 2.8178e-06 {vdd} 7.4837e-06 {vdd} 7.4847e-06 {0} 8.1504e-06 {0} 8.1514e-06 {vdd})
-xbqldl qldl qldls vdd 0 sg13g2_buf_1
-xiqldl qlbdl qldl vdd 0 sg13g2_inv_1
 xdl indlp indln vrefp vcm vrefn ibiasdl phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0
 + holddl ampdl qhdl qhbdl qldl qlbdl outpdl outndl vcmidl
 + p1edl p1ebdl p1dl p1bdl p2dl p2bdl strobedl vdd 0 adc_analog
@@ -40,6 +34,12 @@ xlhdl outpdl outndl vcm vcmidl vrefn vrefp vdd p1edl p1ebdl p1dl p1bdl
 + p2dl p2bdl strobedl lhqdl lhqbdl vdd 0 latch_sa
 xlldl outpdl outndl vcm vcmidl vrefp vrefn vdd p1edl p1ebdl p1dl p1bdl
 + p2dl p2bdl strobedl llqdl llqbdl vdd 0 latch_sa
+xbhdl holddl holddls vdd 0 sg13g2_buf_1
+xbadl ampdl ampdls vdd 0 sg13g2_buf_1
+xbqhdl qhdl qhdls vdd 0 sg13g2_buf_1
+xiqhdl qhbdl qhdl vdd 0 sg13g2_inv_1
+xbqldl qldl qldls vdd 0 sg13g2_buf_1
+xiqldl qlbdl qldl vdd 0 sg13g2_inv_1
 xlhldl lhldl lhqdl vdd 0 sg13g2_inv_1
 xlhmdl lhmdl lhqbdl vdd 0 sg13g2_inv_1
 xllldl llldl llqdl vdd 0 sg13g2_inv_1
@@ -53,14 +53,8 @@ rindhn indhns indhn 1k
 ibiasdh bsrc ibiasdh 10u
 vholddh holddhs 0 pwl(0 {0} 2.4284e-06 {0} 2.4294e-06 {vdd} 9.0954e-06 {vdd} 9.0964e-06 {0})
 vampdh ampdhs 0 pwl(0 {0} 2.7668e-06 {0} 2.7678e-06 {vdd} 8.7671e-06 {vdd} 8.7681e-06 {0})
-xbhdh holddh holddhs vdd 0 sg13g2_buf_1
-xbadh ampdh ampdhs vdd 0 sg13g2_buf_1
 vqhdh qhdhs 0 pwl(0 {0} 4.1502e-06 {0} 4.1512e-06 {vdd} 4.8169e-06 {vdd} 4.8179e-06 {0} 8.1504e-06 {0} 8.1514e-06 {vdd})
-xbqhdh qhdh qhdhs vdd 0 sg13g2_buf_1
-xiqhdh qhbdh qhdh vdd 0 sg13g2_inv_1
 vqldh qldhs 0 pwl(0 {0} 2.8168e-06 {0} 2.8178e-06 {vdd} 7.4837e-06 {vdd} 7.4847e-06 {0} 8.1504e-06 {0} 8.1514e-06 {vdd})
-xbqldh qldh qldhs vdd 0 sg13g2_buf_1
-xiqldh qlbdh qldh vdd 0 sg13g2_inv_1
 xdh indhp indhn vrefp vcm vrefn ibiasdh phi1 phi2 rst_n trim4 trim3 trim2 trim1 trim0
 + holddh ampdh qhdh qhbdh qldh qlbdh outpdh outndh vcmidh
 + p1edh p1ebdh p1dh p1bdh p2dh p2bdh strobedh vdd 0 adc_analog
@@ -68,6 +62,12 @@ xlhdh outpdh outndh vcm vcmidh vrefn vrefp vdd p1edh p1ebdh p1dh p1bdh
 + p2dh p2bdh strobedh lhqdh lhqbdh vdd 0 latch_sa
 xlldh outpdh outndh vcm vcmidh vrefp vrefn vdd p1edh p1ebdh p1dh p1bdh
 + p2dh p2bdh strobedh llqdh llqbdh vdd 0 latch_sa
+xbhdh holddh holddhs vdd 0 sg13g2_buf_1
+xbadh ampdh ampdhs vdd 0 sg13g2_buf_1
+xbqhdh qhdh qhdhs vdd 0 sg13g2_buf_1
+xiqhdh qhbdh qhdh vdd 0 sg13g2_inv_1
+xbqldh qldh qldhs vdd 0 sg13g2_buf_1
+xiqldh qlbdh qldh vdd 0 sg13g2_inv_1
 xlhldh lhldh lhqdh vdd 0 sg13g2_inv_1
 xlhmdh lhmdh lhqbdh vdd 0 sg13g2_inv_1
 xllldh llldh llqdh vdd 0 sg13g2_inv_1

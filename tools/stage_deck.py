@@ -103,27 +103,45 @@ def path(name, vin, decisions, strobe=True, clock_name="", stretch=0.0, hold_str
     return [f"* path {name}: input {vin} V, decisions {decisions}"] + instance(name, vin, hold, amp, bits, strobe, phi1, phi2)
 
 
+def _level(vin, side):
+    return f"{{vdd/2{side * vin / 2:+.6g}}}"
+
+
+def _input_pwl(steps, side):
+    """PWL text of one input side that takes each (time, differential volts) with a 1 ns edge."""
+    (_, first), *changes = steps
+    points, value = [f"0 {_level(first, side)}"], first
+    for time, new in changes:
+        if new != value:
+            points += [f"{time:.7g} {_level(value, side)}", f"{time + 1e-9:.7g} {_level(new, side)}"]
+            value = new
+    return "pwl(" + " ".join(points) + ")"
+
+
 def instance(name, vin, hold, amp, bits, strobe=True, phi1="phi1", phi2="phi2", ramp=False):
     """adc_analog with both latches on its outputs, its enables and decisions from (time, level) lists
-    through kit buffers, and its input and bias current from the bench. With ramp the input follows the
-    supply node, which then ramps."""
+    through kit buffers, and its input and bias current from the bench. vin is a DC input or a list of
+    (time, volts) steps starting at 0. With ramp the input follows the supply node, which then ramps.
+
+    ngspice draws every device's mismatch in netlist order, so adc_analog and its latches come before
+    the bench's own kit cells, in the order of the converter's netlist."""
     if ramp:
         lines = [f"ein{name}p in{name}ps 0 vdd 0 {{0.5{vin / 2:+.6g}/vdd}}",
                  f"ein{name}n in{name}ns 0 vdd 0 {{0.5{-vin / 2:+.6g}/vdd}}"]
+    elif isinstance(vin, (list, tuple)):
+        lines = [f"vin{name}p in{name}ps 0 {_input_pwl(vin, +1)}",
+                 f"vin{name}n in{name}ns 0 {_input_pwl(vin, -1)}"]
     else:
-        lines = [f"vin{name}p in{name}ps 0 {{vdd/2{vin / 2:+.6g}}}",
-                 f"vin{name}n in{name}ns 0 {{vdd/2{-vin / 2:+.6g}}}"]
+        lines = [f"vin{name}p in{name}ps 0 {_level(vin, +1)}",
+                 f"vin{name}n in{name}ns 0 {_level(vin, -1)}"]
     lines += [f"rin{name}p in{name}ps in{name}p 1k",
               f"rin{name}n in{name}ns in{name}n 1k",
               f"ibias{name} bsrc ibias{name} 10u",
               f"vhold{name} hold{name}s 0 {_pwl(hold, 0)}",
-              f"vamp{name} amp{name}s 0 {_pwl(amp, 0)}",
-              f"xbh{name} hold{name} hold{name}s vdd 0 sg13g2_buf_1",
-              f"xba{name} amp{name} amp{name}s vdd 0 sg13g2_buf_1"]
-    for bit in ("qh", "ql"):
-        lines += [f"v{bit}{name} {bit}{name}s 0 {_pwl(bits[bit], 0)}",
-                  f"xb{bit}{name} {bit}{name} {bit}{name}s vdd 0 sg13g2_buf_1",
-                  f"xi{bit}{name} {bit}b{name} {bit}{name} vdd 0 sg13g2_inv_1"]
+              f"vamp{name} amp{name}s 0 {_pwl(amp, 0)}"]
+    lines += [f"v{bit}{name} {bit}{name}s 0 {_pwl(bits[bit], 0)}" for bit in ("qh", "ql")]
+
+    # the macro's analog blocks
     strobe_net = f"strobe{name}" if strobe else "0"
     lines += [f"x{name} in{name}p in{name}n vrefp vcm vrefn ibias{name} {phi1} {phi2} rst_n trim4 trim3 trim2 trim1 trim0",
               f"+ hold{name} amp{name} qh{name} qhb{name} ql{name} qlb{name} outp{name} outn{name} vcmi{name}",
@@ -131,12 +149,75 @@ def instance(name, vin, hold, amp, bits, strobe=True, phi1="phi1", phi2="phi2", 
               f"xlh{name} outp{name} outn{name} vcm vcmi{name} vrefn vrefp vdd p1e{name} p1eb{name} p1{name} p1b{name}",
               f"+ p2{name} p2b{name} {strobe_net} lhq{name} lhqb{name} vdd 0 latch_sa",
               f"xll{name} outp{name} outn{name} vcm vcmi{name} vrefp vrefn vdd p1e{name} p1eb{name} p1{name} p1b{name}",
-              f"+ p2{name} p2b{name} {strobe_net} llq{name} llqb{name} vdd 0 latch_sa",
-              f"xlhl{name} lhl{name} lhq{name} vdd 0 sg13g2_inv_1",
+              f"+ p2{name} p2b{name} {strobe_net} llq{name} llqb{name} vdd 0 latch_sa"]
+
+    # bench cells
+    lines += [f"xbh{name} hold{name} hold{name}s vdd 0 sg13g2_buf_1",
+              f"xba{name} amp{name} amp{name}s vdd 0 sg13g2_buf_1"]
+    for bit in ("qh", "ql"):
+        lines += [f"xb{bit}{name} {bit}{name} {bit}{name}s vdd 0 sg13g2_buf_1",
+                  f"xi{bit}{name} {bit}b{name} {bit}{name} vdd 0 sg13g2_inv_1"]
+    lines += [f"xlhl{name} lhl{name} lhq{name} vdd 0 sg13g2_inv_1",
               f"xlhm{name} lhm{name} lhqb{name} vdd 0 sg13g2_inv_1",
               f"xlll{name} lll{name} llq{name} vdd 0 sg13g2_inv_1",
               f"xllm{name} llm{name} llqb{name} vdd 0 sg13g2_inv_1"]
     return lines
+
+
+# Paths in sequence on one instance. Each takes P11 and P0 to track its input, its cycles, and the phi1
+# after them, where its stored residue is read.
+INPUT_AFTER_READ = 20e-9
+
+
+def sequence_periods(decisions):
+    return FIRST_CYCLE + len(decisions) + 1
+
+
+def sequence_starts(paths):
+    """Start time of each (vin, decisions) path of a sequence."""
+    starts, time = [], 0.0
+    for _, decisions in paths:
+        starts.append(time)
+        time += sequence_periods(decisions) * PERIOD
+    return starts
+
+
+def sequence_reads(paths):
+    """Time at which each path's stored residue is read, in the phi1 after its last cycle."""
+    return [start + read_time(len(decisions)) for start, (_, decisions) in zip(sequence_starts(paths), paths)]
+
+
+def sequence_reset(paths):
+    """rst_n source of a sequence: low for RESET_END from the start of every path. The CMFB's precharge
+    then sets the same common mode for every path, which otherwise drifts by several millivolts over the
+    first ten microseconds after a release and moves the residues of later paths."""
+    changes = []
+    for start in sequence_starts(paths):
+        if start > 0:
+            changes.append((start, 0))
+        changes.append((start + RESET_END, 1))
+    return f"vrst rsts 0 {_pwl(changes, 0)}"
+
+
+def sequence(name, paths, strobe=True):
+    """One instance that runs the (vin, decisions) paths one after another on the pin clock. The sequencer's
+    enables follow each path as in a short conversion: hold from P0's phi2 to the read's phi2, amp from the
+    first cycle's phi1 to the read's phi1. Each input arrives just after the read of the path before."""
+    starts, reads = sequence_starts(paths), sequence_reads(paths)
+    hold, amp, bits, steps = [], [], {"qh": [], "ql": []}, []
+    for start, read, (vin, decisions) in zip(starts, reads, paths):
+        cycles = len(decisions)
+        hold += [(start + cycle_start(0) - PERIOD + PHI2_START + 100e-9, 1),
+                 (start + cycle_start(cycles) + PHI2_START + 100e-9, 0)]
+        amp += [(start + cycle_start(0) + 100e-9, 1), (start + cycle_start(cycles) + 100e-9, 0)]
+        for cycle, decision in enumerate(decisions):
+            high, low = DECISIONS[decision]
+            bits["qh"].append((start + cycle_start(cycle) + 150e-9, high))
+            bits["ql"].append((start + cycle_start(cycle) + 150e-9, low))
+        steps.append((0.0 if not steps else previous + INPUT_AFTER_READ, vin))
+        previous = read
+    text = ", ".join(f"{vin} V {decisions}" for vin, decisions in paths)
+    return [f"* sequence {name}: {text}"] + instance(name, steps, hold, amp, bits, strobe)
 
 
 def residue_expression(name):
