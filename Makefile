@@ -23,6 +23,7 @@ include mk/trim.mk
 include mk/layout.mk
 include mk/rules.mk
 include mk/margins.mk
+include mk/dies.mk
 include mk/flow.mk
 
 PYTHON ?= python3
