@@ -1,5 +1,5 @@
 * startup: supply ramp from zero charge, clocked, and the wake-up time (written by tools/stage_deck.py)
-.option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu
+.option reltol=3e-4 abstol=1e-10 rshunt=1e12 klu
 .include ../spice/shortcycle_adc.spice
 vdd vdd 0 pwl(0 0 1e-05 {vdd})
 ecm vcm 0 vdd 0 0.5

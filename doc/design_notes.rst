@@ -692,3 +692,17 @@ project's nominal parameter file took 27.5 s, most of it in the code-density ram
 The bench makes two such runs at every corner. The untrimmed run's ramp gives only
 the printed untrimmed DNL, INL and missing codes, which no row and no document uses, while its sine gives the
 datasheet's SNDR without trim. It was left as it is.
+
+Startup deck after the die order
+--------------------------------
+
+When the stage decks came to place the macro's instances ahead of the bench's kit cells, the startup deck
+(reltol 5e-4, KLU, 20 ns step limit) stopped at ss_cold with a timestep too small at 6.8 us, on rst_n
+(signoff sim on commit e367722). Hand runs of the same deck at the other settings stopped elsewhere:
+reltol 4e-4 at tt at 12.7 us on phi1, reltol 5e-4 without the step limit at tt at 27.7 us, reltol 5e-4
+with 50 fF on the pin nodes at tt at 17.3 us, and 10 aF on every node at ss_cold at 14.0 us on phi1. Each
+stop sits at a clock edge and moves with any change of the step sequence, as the stage decks' did. reltol
+3e-4 with KLU and the 20 ns step limit ran at all four corners, with the common mode 4.35, 9.18, 4.78 and
+0.97 mV at tt, ss_cold, ss_hot and ff_hot (within 0.03 mV of the runs before the new order), so the deck
+runs there. It costs about as much CPU as the deck before the KLU and step-limit change did, so the
+startup line stays near 20 CPU-minutes against the plan's 9.

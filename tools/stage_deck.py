@@ -344,8 +344,10 @@ def conversions(first, count, vin):
 WAKE_OPTIONS = ".option reltol=3e-4 abstol=1e-10 rshunt=1e12"
 # The startup deck takes KLU and a 20 ns step limit (tran's 5 ns step set 5 ns before): about a quarter of
 # its time points were 5 ns steps in the quiet part of each phase. trtol 20 halved the time points but
-# stopped the deck at ss_cold, 25 ns after a rise of phi1 (design notes).
-STARTUP_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu"
+# stopped the deck at ss_cold, 25 ns after a rise of phi1 (design notes). Once the macro's instances came
+# first in the deck, the stops moved from corner to corner with the tolerance and the step limit, and only
+# reltol 3e-4 ran at all four (design notes, "Startup deck after the die order").
+STARTUP_OPTIONS = ".option reltol=3e-4 abstol=1e-10 rshunt=1e12 klu"
 STARTUP_STEP = 20e-9
 
 STARTUP_TITLE = "* startup: supply ramp from zero charge, clocked, and the wake-up time (written by tools/stage_deck.py)"
