@@ -5,8 +5,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan. They worked concrete cases through it by reading and arithmetic, and reported
 only faults they could show with a failing case. A second reading of the plan and the specification later
 added five more cases (R10 to R14), and a review of the first cut on transistors added seven (R15 to R21).
-The drawn stage, the model and the trim procedure brought three more (R22 to R24). Every case below changed
-the plan or the design unless the fix column says otherwise, and no limit of the specification was eased.
+The drawn stage, the model and the trim procedure brought three more (R22 to R24). A review of the signed-off
+macro, with eight inputs the project had not seen converted at four corners, and of the plan beyond the
+specification added fifteen (R25 to R39). Every case below changed the plan or the design unless the fix
+column says otherwise, and no limit of the specification was eased. R30 to R33, R37 and R38 belong to the
+250 kS/s range and to the drawing of the remaining blocks, and their tests are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +223,125 @@ the plan or the design unless the fix column says otherwise, and no limit of the
      - None to the procedure, whose count stays at 0.02 LSB per jump. Half the largest step (0.033 %), the
        table's error and 0.0087 % still stay under 0.06 %.
      - trim bench (gain_error_trimmed and trim_table_error at every corner).
+   * - R25
+     - Eight DC inputs the project had not seen, through the convert bench: at ss_cold the whole-converter
+       deck stopped with a timestep too small in its seventh conversion (54.7 us), and at ss_hot in its
+       sixth (48.7 us), and the bench fell back to reltol 3e-4 at several times the CPU. The CI inputs never
+       hit it.
+     - major
+     - The stops sat at the phase generator's and the strobe's edges, where a node with no capacitance of
+       its own left Newton without a solution. The converter deck puts 100 aF on every node (design notes,
+       "Whole-converter deck stops"), and converts the dense input set without a fallback.
+     - ``make dense`` (24 inputs at ss_cold and ss_hot, each code against ideal, recorded). convert bench
+       with no fallback in the CI log.
+   * - R26
+     - The pending row drc_wide_spacing said that the kit's DRC deck run by signoff does not check the space
+       beside wide metal, but its back run executes M1.e, M1.f, M2.e to M5.f and TM2.bR. Its LU.b half
+       holds: the deck passes an N+ area that touches a tie's 20 um reach anywhere.
+     - minor
+     - The pending row names LU.b alone, and our own wide-spacing measurement and its tests are gone.
+     - the pending row drc_lu_b. ``make rules`` (LU.b on the drawn stage, in CI).
+   * - R27
+     - The first mismatch run trimmed four dies to codes 24, 31, 31 and 31 where the nominal stage takes 17.
+       The dG table's break-point paths were separate stage instances placed after kit cells, the
+       converter deck placed its macro first, and the threshold bench is another netlist, so the table,
+       the code and the conversions came from different dies.
+     - major
+     - One die a sample. Every deck of a die places adc_analog and both latches first, the table's paths
+       run one after another on one instance, and every deck prints the die's signature, the OTA's offset
+       in its closed-loop reset after the release.
+     - dies bench, three dies at tt in CI (own rows die_gain_error_trimmed and die_signature_spread).
+       ``make dies`` (30 dies for dG and DNL, 8 on the whole converter), recorded in the README and the
+       datasheet.
+   * - R28
+     - Four dies read -10, -11, +20 and -22 LSB at 0 V, about 16 mV rms at the input, against about 4 mV
+       expected from the OTA's input pair.
+     - minor (no limit)
+     - Attributed block by block with each block's own draws (the kit's mm_ok shifts every later draw, so
+       blocks were quieted instead). The input devices of the PMOS cascodes' boosters (0.3 um / 0.13 um)
+       give most of it. No device changed: their size is set by saturation, and scaling them is left for
+       the booster change of the 250 kS/s range. The datasheet states offset and full-scale gain with their
+       spread.
+     - ``make offset-blocks`` (design notes, "Offset of a die traced block by block"). ``make dies``.
+   * - R29
+     - The supply figure had no logic in it, because the sequencer runs in Icarus and draws nothing in the
+       deck.
+     - minor
+     - The flow bench prints the routed logic's power at typical and the 1.5 MHz clock, from OpenSTA with
+       the activity of 32 conversions on the routed netlist, and the README states it beside the
+       transistor figure with the sum. The 3 MHz figure comes with the 250 kS/s range.
+     - flow bench (logic_power_uw, logic_current_ua). The 3 MHz part is not built yet.
+   * - R30
+     - At 250 kS/s, about twice the current in the same OTA would move the hold and reset crossover from
+       about 45 MHz to 80 to 90 MHz, against a pole at 70 to 100 MHz, and leave about 45 degrees of hold
+       margin at ss_cold.
+     - critical for rate 1
+     - The crossover is held at or below today's, or a load is switched onto the outputs in hold and
+       reset under rate.
+     - rate-1 loop rows at four corners. Not built yet.
+   * - R31
+     - Doubling every branch gives 336 uA at rate 1, and slewing is not the limit there: the main pole
+       leaves about 0.19 mV at 157 ns at ss_hot, and the gain-boost doublet's slow tail would leave
+       about 0.5 mV.
+     - major
+     - Today's stage is run at the 3 MHz clock first and its tail read; the boosters scale first, the main
+       path only as far as needed, and the bias branches stay.
+     - rate-1 settle at ss_hot and ss_cold, rate-1 typ at tt. Not built yet.
+   * - R32
+     - Twice the current in the same devices raises the current sources' saturation voltage, which the
+       boosters pass to cascodes that at ss_hot already sit out of saturation at full swing, so the gain
+       floors fail at rate 1.
+     - major
+     - Every current that rises flows in a second, switched half of its device; the loop bench prints gain
+       against output at both rates.
+     - loop bench at both rates, rate-1 trim at ss_hot. Not built yet.
+   * - R33
+     - A separate switch cell would add wire capacitance on the OTA's input node, where ss_cold has 3.4
+       (hold) and 1.9 (reset) degrees to spare.
+     - major
+     - The switches on the input and top-plate nodes are drawn inside residue_core beside the input pair.
+     - loop bench on the assembled extraction. Not built yet.
+   * - R34
+     - The plan's new CI lines could not close: the settle decks' CPU follows the clock edges, rate-1
+       conversions cost 12 to 13 CPU-minutes at one corner, and three dies with conversions about 22
+       each, for 240 to 270 CPU-minutes in all.
+     - major
+     - Savings first (network deck with operating-point nodesets, startup deck's step control), dies in CI
+       without conversions, rate 1 in CI only as far as the plan's table allows.
+     - CPU of every bench in the README against the plan's table, from the final CI run.
+   * - R35
+     - The capmatch bench's operating point converged only by ngspice's transient fallback, because the
+       trim network's series nodes reach vcm only through off bleed devices.
+     - minor
+     - A 1 TOhm shunt on every node gives them a DC path. spare_steps is the same to seven digits.
+     - capmatch bench, with no stepping note in its logs.
+   * - R36
+     - model_agreement sat at its limit, 1 LSB at every corner, with the difference at the ends of the
+       range.
+     - minor
+     - The model gains the gain error and offset of the input held on Ch, the stage's offset in each
+       amplify phase, and a reference gain measured from the anchor's first residues, all filled from the
+       anchor deck the benches already run.
+     - convert bench (model_agreement at every corner). ``make dense`` (model codes beside the
+       transistors').
+   * - R37
+     - The width of the switch from Ch to the OTA input changes the stage's gain by about 0.5 % between 8
+       and 12 um, for a cause not traced.
+     - minor
+     - To be traced with the extracted capacitances on that node and a run with its junction areas at
+       zero, and the switch sized or placed so that the gain no longer follows it.
+     - design note and trim codes at four corners. Not built yet.
+   * - R38
+     - The hold and reset margins are 63.4 and 61.9 degrees at ss_cold against 60, set by the switches on
+       the input node, and a drawn switch cell or rate 1 would take them under.
+     - minor
+     - At least 65 degrees at every corner and at slow devices with bcs capacitors, by a change that costs
+       no settling.
+     - loop rows and ``make crossings``. Not built yet.
+   * - R39
+     - The whole-converter deck's reltol 2e-3 was compared with 1e-3 on one deck of two conversions, never
+       with the sign-off's 1e-4, and a step of about 1.2 mV counts as converged at 2e-3.
+     - minor
+     - Eight of the dense inputs were converted at tt at both tolerances, with the output at every decision
+       recorded.
+     - ``make dense`` at tt with both tolerances, recorded.
