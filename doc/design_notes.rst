@@ -489,3 +489,59 @@ With the single anchor, the CI run of commit 31703b9 ended in SIGNOFF PASS but t
 pair alone for their tables and take the lower break as its mirror, because the trim bench's two pairs
 stayed within 0.002 % of each other at every corner in that run; the trim bench still runs both. The CI
 run of commit 5c399f0 took 190 CPU-minutes.
+
+Break-point paths in sequence and the common mode after release
+----------------------------------------------------------------
+
+The dies bench runs the four break-point paths (ua, ub, la, lb) one after another on one macro
+instance, five periods each, so that the instance's offset enters both sides of every step. The first
+such deck, with a single reset at the start, gave dG at code 16 of 0.0561 % (upper) and 0.0689 %
+(lower) on nominal devices at tt, against 0.0666 % and 0.0676 % from the trim bench's four separate
+instances. The output common mode in the reset periods was -12.1 mV at 1.3 us, -7.0 mV at 4.6 us and
+-5.8 mV at 11.3 us: the SC CMFB leaves its precharge state slowly, and ua alone ran at the early common
+mode, which moved its stored residue about 90 uV against the later paths. Every path now starts with its
+own 1 us reset, so each sees the history of the first, and the sequence gave 0.0659 % and 0.0637 %. At
+the sign-off's reltol of 1e-4 with the Sparse solver the sequence gave 0.0555 % and 0.0537 % and the
+four instances 0.0544 % and 0.0547 %, within 0.0011 % of each other. (Hand runs of the check deck of
+tools/die_deck.py and of the trim bench's stage16 deck, extracted stage, nominal tt, commit 4e0b8ec.)
+
+The same pair of runs shows that the stage decks' tolerances move dG itself: the four instances read
+0.0666 % and 0.0676 % at reltol 5e-4 with KLU and 0.0544 % and 0.0547 % at 1e-4 with Sparse, about
+0.012 % apart. The table and its check share the tolerances, so trim_table_error does not see it.
+
+The macro's operating point for the network's AC runs
+-----------------------------------------------------
+
+The dies bench measures the die's own trim network by AC in the session of its anchor transient, with
+the network bench's nodes forced through resistors that are 1 TOhm in the transient and 1 mOhm in the
+AC runs. Four faults came on the way, on nominal devices and on die 1 at tt (hand runs of the die deck,
+commit f6de000 with the working changes that became 4e0b8ec):
+
+- With both phases low every switch on the top plates is open, but the latch gates float as well, and
+  the operating point failed with every stepping method. The pin phi2 is now forced high for the AC
+  runs, so the latch gates are reset.
+- In phi2 the top plates' switch to vcmi is closed, and vcmi, driven by the bias mirror, carried part of
+  Cf's current: Cf read 0.9006 pF against 1.0200 pF from the network bench. vcmi is now forced too, and
+  Cf reads 1.02002 pF, 7 ppm from the network bench; over all 32 codes the die deck's network dG is
+  0.0003 % from the network bench's.
+- On die 1 the operating point still failed, while on the nominal stage it took 1800 iterations (4 s).
+  With the shunt on every node at 1 GOhm for the AC runs it converged in about 300 iterations (0.7 s),
+  and the nominal Cf moved by 1 ppm, since the shunt leaks about a thousandth of the floating series
+  node's susceptance at 1 MHz and the imaginary current is read.
+- The transient's save list also held for the AC runs, so i(vfxp) was missing. The network part now
+  deletes it and saves the current alone.
+
+The network's AC then costs about 20 s a die for 33 operating points. A first version measured only the
+single-bit codes and added them; code 31 matched the sum to 1e-8 %, but with the faster operating point
+every code is now measured, as in the network bench.
+
+The die's threshold deck stopped at the release
+-----------------------------------------------
+
+The die's threshold deck places the macro first and both latches after it, on held bench inputs fed by
+the macro's phases and vcmi. At the stage decks' reltol of 5e-4 its first halving on die 1 stopped with
+a timestep too small at the release of rst_n (1.0015 us), and the bisection counted two undecided
+decisions. The macro's outputs carry no latch in this deck. At reltol 3e-4 both the nominal stage and
+die 1 ran, and the nominal thresholds are ±128.52 mV, as in the threshold bench at tt (hand runs,
+commit 4e0b8ec). In the CI run of the dies bench one die deck of three (sample 2) stopped the same way at
+5.68 us and was rerun at reltol 3e-4 by the bench's fallback.

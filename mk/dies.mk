@@ -5,12 +5,15 @@ DIES_OUT := build/signoff/dies
 
 .PHONY: dies dies-record
 
-# signoff ends a run whose stretch rows judge nothing binding in SIGNOFF FAIL, and a die that misses a
-# row must still reach the record, so the target fails only when the record cannot be written
+# A die that misses a row must still reach the record, so signoff's verdict is not the target's. The
+# target fails when the table is missing, or when a die's run gave no figures (the record lists it).
 dies: build
+	@mkdir -p build/signoff
+	git rev-parse --short HEAD > $(DIES_OUT).commit
 	-signoff run margins/dies.toml --only spec -j 2 --out $(DIES_OUT)
 	@test -s $(DIES_OUT)/spec/table.md && cat $(DIES_OUT)/spec/table.md
 	$(MAKE) dies-record
 
 dies-record:
-	$(PYTHON) tools/die_record.py $(DIES_OUT)/spec --record doc/dies.rst --plot doc/dies_gain_error.png
+	$(PYTHON) tools/die_record.py $(DIES_OUT)/spec --record doc/dies.rst --plot doc/dies_gain_error.png \
+	  --run "make dies on commit $$(cat $(DIES_OUT).commit)"

@@ -99,8 +99,10 @@ def record(stage, converter, run_name):
              "benches of margins/dies.toml. The dG table, the procedure's code and the check at that code come",
              "from the extracted stage with the schematic latches, bias and switches; DNL and missing codes from",
              "the model filled from the die's own dG table and latch thresholds; offset and full-scale gain",
-             "error from the whole converter on transistors. A die that misses a limit stays in the table,",
-             "marked (over).", "", "Stage and model", "---------------", ""]
+             "error from the whole converter on transistors. dG is the magnitude at the worse break point,",
+             "H and L are the latch thresholds, and signatures is the largest difference between the die's",
+             "signatures in its decks. A die that misses a limit stays in the table, marked (over).", "",
+             "Stage and model", "---------------", ""]
     rows, failed = [], []
     for die, found in stage.items():
         if isinstance(found, str):
@@ -112,13 +114,13 @@ def record(stage, converter, run_name):
                      f"{found['table_error_pct']:.4f}", f"{found['threshold_h_mv']:.1f}", f"{found['threshold_l_mv']:.1f}",
                      mark(found["dnl_lsb"], DNL_LIMIT_LSB, f"{found['dnl_lsb']:.3f}"), str(int(found["missing_codes"])),
                      mark(found["signature_spread_uv"], SIGNATURE_LIMIT_UV, f"{found['signature_spread_uv']:.2f}")])
-    lines += table(["die", "code", "|dG| at 16 (%)", "|dG| trimmed (%)", "table error (%)", "H (mV)", "L (mV)",
+    lines += table(["die", "code", "dG at 16 (%)", "dG trimmed (%)", "table error (%)", "H (mV)", "L (mV)",
                     "DNL (LSB)", "missing", "signatures (uV)"], rows)
 
     done = [found for found in stage.values() if isinstance(found, dict)]
     lines += ["", f"Statistics over {len(done)} of {len(stage)} dies (mean, standard deviation, worst):", ""]
     stats = []
-    for label, name in (("|dG| at code 16 (%)", "gain_error_16_pct"), ("|dG| after trim (%)", "gain_error_pct"),
+    for label, name in (("dG at code 16 (%)", "gain_error_16_pct"), ("dG after trim (%)", "gain_error_pct"),
                         ("table error at the chosen code (%)", "table_error_pct"), ("DNL after trim (LSB)", "dnl_lsb"),
                         ("signature spread (uV)", "signature_spread_uv")):
         if result := summary([found[name] for found in done]):
@@ -167,7 +169,7 @@ def plot(stage, path):
     axes.plot(dies, [stage[die]["gain_error_pct"] for die in dies], "s", label="chosen code")
     axes.axhline(GAIN_LIMIT_PCT, color="k", linestyle="--", linewidth=0.8, label="limit 0.06 %")
     axes.set_xlabel("die (mismatch sample)")
-    axes.set_ylabel("|dG| (%), worse break")
+    axes.set_ylabel("|dG| at the worse break (%)")
     axes.set_yscale("log")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
@@ -181,11 +183,12 @@ def main():
     parser.add_argument("spec", help="the run's spec folder, which holds dies/ and dieconvert/")
     parser.add_argument("--record", required=True)
     parser.add_argument("--plot", required=True)
+    parser.add_argument("--run", default="make dies", help="the run, with its commit, for the record's first line")
     options = parser.parse_args()
     spec = Path(options.spec)
     stage = bench_dies(spec / "dies", STAGE_FIGURES)
     converter = bench_dies(spec / "dieconvert", CONVERTER_FIGURES)
-    text, failed = record(stage, converter, f"make dies ({spec})")
+    text, failed = record(stage, converter, options.run)
     Path(options.record).write_text(text)
     plot(stage, options.plot)
     sys.stdout.write(text)
