@@ -31,3 +31,18 @@ PLOTS_OUT := build/signoff/plots
 .PHONY: settle-plot
 settle-plot: netlist extracted
 	DATASHEET_PLOTS=1 signoff sim margins/plots.toml settleplot --corner $(CORNER) --out $(PLOTS_OUT)
+
+# the dense input set at ss_cold and ss_hot at the procedure's code, two ngspice processes at a time, then
+# eight of its inputs at tt at the deck's tolerance and at the sign-off's, and the table in doc/dense.rst
+DENSE_OUT := build/signoff/dense
+
+.PHONY: dense
+dense: build
+	@mkdir -p $(DENSE_OUT)
+	signoff sim margins/dense.toml dense --corner ss_cold --out $(DENSE_OUT)/ss_cold > $(DENSE_OUT)/ss_cold.log 2>&1 & cold=$$!; \
+	  signoff sim margins/dense.toml dense --corner ss_hot --out $(DENSE_OUT)/ss_hot > $(DENSE_OUT)/ss_hot.log 2>&1 & hot=$$!; \
+	  wait $$cold; wait $$hot; true
+	-signoff sim margins/dense.toml tolerance --corner tt --out $(DENSE_OUT)/tt > $(DENSE_OUT)/tt.log 2>&1
+	@grep -h "^row " $(DENSE_OUT)/ss_cold.log $(DENSE_OUT)/ss_hot.log $(DENSE_OUT)/tt.log
+	$(PYTHON) tools/dense.py --report $(DENSE_OUT) > $(DENSE_OUT)/dense.rst
+	cp $(DENSE_OUT)/dense.rst doc/dense.rst

@@ -12,12 +12,25 @@ SAMPLE_IN_PERIOD = 661.6e-9
 READY_PERIODS = 10.5
 
 
+# A capacitance of 10 aF on every node (cshunt) keeps Newton from failing as the phase generator's last
+# delay inverter switches g1, 24 ns after phi1 rises at ss_hot; without it a deck stopped there with a
+# timestep too small once in a few conversions (design notes).
+OPTIONS = ".option reltol=2e-3 abstol=1e-10 rshunt=1e12 cshunt=1e-17 klu"
+
+
 def sample_time(index):
     return (FIRST_SAMPLE_PERIOD + index * PERIODS) * PERIOD + SAMPLE_IN_PERIOD
 
 
-def body(inputs, trim, logic_model, include):
-    """Deck text after the title: the macro, its bench sources, the run and the printed bit voltages."""
+def decision_time(index, cycle):
+    """A time inside the hold phase of cycle 1 to 10 of conversion index, before its latch decision."""
+    return sample_time(index) - SAMPLE_IN_PERIOD + cycle * PERIOD + 100e-9
+
+
+def body(inputs, trim, logic_model, include, options=OPTIONS, decisions=False):
+    """Deck text after the title: the macro, its bench sources, the run and the printed bit voltages. With
+    decisions, also the differential output that the latches take at each of the ten decisions of every
+    conversion, as d<conversion>_<cycle>."""
     # Whole conversions run at a loose reltol: the codes need about 0.1 LSB, and 1e-4 cost 1.6 times the CPU of 1e-3.
     # Trapezoidal integration saved a fifth of that but stopped a deck on the extracted stage at ss_cold with
     # a timestep too small, and so did a chgtol of 1e-13. The KLU solver saved 5 % of the CPU of a deck of two
@@ -26,7 +39,7 @@ def body(inputs, trim, logic_model, include):
     # 1e-12 took a third of the time points but stopped both decks tried, 24 ns after a rise of phi1.
     # reltol 2e-3 took 18 % fewer Newton iterations at tt and 14 % fewer at ss_cold on a deck of two
     # conversions, with every bit and the supply current to 10 nA the same as at 1e-3.
-    lines = [".option reltol=2e-3 abstol=1e-10 rshunt=1e12 klu",
+    lines = [options,
              f".include {include}",
              f".model shortcycle_logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic_model}\"]",
              ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
@@ -74,8 +87,10 @@ def body(inputs, trim, logic_model, include):
     # supply current over whole conversions, or up to the last read with a single input
     first = sample_time(0)
     last = first + (len(inputs) - 1) * CONVERSION if len(inputs) > 1 else stop
+    probes = ["v(xadc.outp)", "v(xadc.outn)", "v(vcm)", "v(xadc.xanalog.xcore.cmfb)", "v(xadc.xanalog.vbp)",
+              "v(xadc.xanalog.vbn)", "v(xadc.vcmi)"] + (["v(xadc.p1e)"] if decisions else [])
     lines += [".control", "set num_threads=1",
-              "save v(drdy) v(half) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vdd)",
+              "save v(drdy) v(half) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " i(vdd) " + " ".join(probes),
               f"tran 5n {stop:.5g} uic",
               f"meas tran iavg avg i(vdd) from={first:.5g} to={last:.5g}",
               "let supply_current_ua = -1e6*iavg",
@@ -85,6 +100,16 @@ def body(inputs, trim, logic_model, include):
         lines.append(f"let tread = tready{index + 1} + 150n")
         for bit in range(10):
             lines.append(f"meas tran bit{index + 1}_{bit} find v(dout{bit}) at=$&tread")
+    if decisions:
+        # The latches' input plates open on the fall of p1e, and the top plates of Cs and Cf open with them and
+        # kick the output by a few mV within the edge, so the level is read 1 ns before the fall.
+        lines.append("let vout = v(xadc.outp)-v(xadc.outn)")
+        for index in range(len(inputs)):
+            for cycle in range(1, 11):
+                name = f"{index + 1}_{cycle}"
+                lines += [f"meas tran open{name} when v(xadc.p1e)=v(half) fall=1 td={decision_time(index, cycle):.7g}",
+                          f"let tdecide = open{name} - 1n",
+                          f"meas tran d{name} find vout at=$&tdecide"]
     lines += [".endc"]
     return "\n".join(lines) + "\n"
 
