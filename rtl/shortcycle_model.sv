@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the analog core, driven by the product's own logic.
-// Ch keeps the input as phi2 of P0 falls, each hold phase puts the held value
-// on the output, and both latches decide on it as phi1 falls. Each amplify
-// phase forms the next residue with the trim code's cycle and reference gain
-// errors, the gain change with amplitude, the unsettled fraction and noise.
+// Ch keeps the input, with the sample's gain error and offset, as phi2 of P0
+// falls, each hold phase puts the held value on the output, and both latches
+// decide on it as phi1 falls. Each amplify phase forms the next residue with
+// the trim code's cycle and reference gain errors, the gain change with
+// amplitude, the stage's offset, the unsettled fraction and noise.
 module shortcycle_model (
     input  logic       phi1,
     input  logic       phi2,
@@ -15,7 +16,7 @@ module shortcycle_model (
     output logic       drdy
 );
 
-  // block parameters (gain errors in %)
+  // block parameters (gain errors in %, offsets in V)
   real vref = 0.5;
   real dg_upper[32];
   real dg_lower[32];
@@ -32,6 +33,9 @@ module shortcycle_model (
   real noise_cycle = 0.0;
   real noise_latch = 0.0;
   int seed = 1;
+  real sample_gain = 0.0;
+  real sample_offset = 0.0;
+  real cycle_offset = 0.0;
 
   initial
     for (int c = 0; c < 32; c++) begin
@@ -89,16 +93,16 @@ module shortcycle_model (
       cycle_gain = 2.0 * (1.0 + (out >= 0.0 ? dg_upper[trim] : dg_lower[trim]) / 100.0)
                    * (1.0 + gain_change(amplitude) / 100.0);
       reference_gain = 1.0 + (d > 0 ? ref_upper[trim] : ref_lower[trim]) / 100.0;
-      target = cycle_gain * out - reference_gain * d * vref;
+      target = cycle_gain * out - reference_gain * d * vref + cycle_offset;
       out = target + settle_fraction * (out - target) + gauss(noise_cycle);
     end
 
   // Ch keeps the residue, or tracks the input outside the cycles
   always @(negedge phi2)
-    held = amp === 1'b1 ? out : vin + gauss(noise_sample);
+    held = amp === 1'b1 ? out : vin * (1.0 + sample_gain / 100.0) + sample_offset + gauss(noise_sample);
 
   // parameter file
-  localparam int SCALARS = 12;
+  localparam int SCALARS = 15;
   localparam int NAMES = SCALARS + 4 * 32;
 
   function automatic string trimmed(input string text);
@@ -114,7 +118,8 @@ module shortcycle_model (
   function automatic string parameter_name(input int index);
     string scalars[SCALARS] = '{"vref", "gain_amp_100", "gain_amp_250", "gain_amp_370",
                                 "settle_fraction", "threshold_h", "threshold_l", "threshold_last",
-                                "noise_sample", "noise_cycle", "noise_latch", "seed"};
+                                "noise_sample", "noise_cycle", "noise_latch", "seed",
+                                "sample_gain", "sample_offset", "cycle_offset"};
     string tables[4] = '{"dg_upper", "dg_lower", "ref_upper", "ref_lower"};
     if (index < SCALARS) return scalars[index];
     return $sformatf("%s_%0d", tables[(index - SCALARS) / 32], (index - SCALARS) % 32);
@@ -173,6 +178,9 @@ module shortcycle_model (
             $fatal(1, "shortcycle_model: %s line %0d: seed must be an integer", path, line_number);
           seed = int'(value);
         end
+        12: sample_gain = value;
+        13: sample_offset = value;
+        14: cycle_offset = value;
         default:
           case ((index - SCALARS) / 32)
             0: dg_upper[(index - SCALARS) % 32] = value;

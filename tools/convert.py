@@ -43,10 +43,17 @@ def transistor_codes(setting, inputs, code):
     return codes, currents
 
 
+# The upper break's pair, and la for the model's sample gain and offsets: ua and la hold +-Vref/4.
+ANCHOR_PATHS = (*trim_table.UPPER, "la")
+
+
 def procedure_code(setting):
     """The trim procedure's code on the model of this corner's stage, and the parameter file it used."""
     # the transistor runs are noiseless, so the model runs without noise too
-    params = model_params.write(setting.folder / "model.params", model_params.from_table(trim_table.table(setting, pairs=trim_table.UPPER)),
+    values = model_params.from_table(trim_table.table(setting, pairs=ANCHOR_PATHS))
+    for name in ("sample_gain", "sample_offset", "cycle_offset", f"ref_upper_{trim_table.ANCHOR}"):
+        print(f"model_{name} = {values[name]:.6g}")
+    params = model_params.write(setting.folder / "model.params", values,
                                 f"shortcycle_model parameters at {setting.corner}: dG table of the drawn stage, other blocks nominal, no noise")
     return trim_procedure.choose(setting, params), params
 

@@ -41,11 +41,9 @@ def stage_body(code, root, amplitude=False, pairs=tuple(PATHS)):
     for name in steps:
         vin, decisions = PATHS[name]
         lines += stage_deck.path(name, vin, decisions)
-    first = []
     if amplitude:
         for name, vin in AMPLITUDE_PATHS.items():
             lines += stage_deck.path(name, vin, [0])
-        first = ["ua", "la", *AMPLITUDE_PATHS]
     names = steps + list(AMPLITUDE_PATHS if amplitude else [])
     read = stage_deck.read_time(2)
     saves = " ".join(f"v(x{name}.bp) v(x{name}.hp) v(x{name}.bn) v(x{name}.hn)" for name in names)
@@ -54,7 +52,9 @@ def stage_body(code, root, amplitude=False, pairs=tuple(PATHS)):
         lines.append(f"let stored_{name} = {stage_deck.residue_expression(name)[0]}")
     for name in steps:
         lines.append(f"meas tran r_{name} find stored_{name} at={read:.7g}")
-    for name in first:
+    # the held input and the first residue of every path, for the model's sample, offset and reference terms
+    for name in names:
+        lines.append(f"meas tran r0_{name} find stored_{name} at={stage_deck.read_time(0):.7g}")
         lines.append(f"meas tran r1_{name} find stored_{name} at={stage_deck.read_time(1):.7g}")
     lines += [".endc"]
     return "\n".join(lines)
@@ -115,6 +115,7 @@ class Table:
     loss_lower: float
     amplitude: dict = None
     network: dict = None
+    reads: dict = None
 
     @property
     def upper(self):
@@ -180,7 +181,7 @@ def table(setting, amplitude=False, pairs=tuple(PATHS)):
     values = adc_codes.log_values(texts[1])
     measured = break_steps(values, ANCHOR, pairs)
     return Table(gain, ANCHOR, measured, loss_of(gain[ANCHOR], measured[0]), loss_of(gain[ANCHOR], measured[1]),
-                 amplitude_gains(values) if amplitude else None, adc_codes.log_values(texts[0]))
+                 amplitude_gains(values) if amplitude else None, adc_codes.log_values(texts[0]), values)
 
 
 def transient(setting, code):

@@ -103,8 +103,10 @@ def test_garbled_network_fails():
 
 
 def test_model_parameters_carry_the_table(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, 0.30, -0.10)
+    first = {"ua": 0.25, "la": -0.25, "ub": -0.25, "lb": 0.25}
+    fake_runs(monkeypatch, 0.30, -0.10, first)
     result = trim_table.table(Setting())
+    result.reads.update({"r0_ua": 0.125, "r0_la": -0.125})
     values = model_params.from_table(result, threshold_h=0.13)
     assert values["dg_upper_16"] == pytest.approx(0.30)
     assert values["dg_lower_16"] == pytest.approx(-0.10)
