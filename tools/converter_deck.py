@@ -12,10 +12,11 @@ SAMPLE_IN_PERIOD = 661.6e-9
 READY_PERIODS = 10.5
 
 
-# A capacitance of 10 aF on every node (cshunt) keeps Newton from failing as the phase generator's last
-# delay inverter switches g1, 24 ns after phi1 rises at ss_hot; without it a deck stopped there with a
-# timestep too small once in a few conversions (design notes).
-OPTIONS = ".option reltol=2e-3 abstol=1e-10 rshunt=1e12 cshunt=1e-17 klu"
+# A Newton iterate that overshoots at a fast edge can leave NaN in the solution, and ngspice starts every
+# shorter retry from it, so the step falls to delmin with the cause unrecorded. 100 aF on every node (cshunt)
+# gives nodes without capacitance of their own a term in every retry's matrix; with 10 aF a deck still
+# stopped once at a strobe edge at ss_cold (design notes).
+OPTIONS = ".option reltol=2e-3 abstol=1e-10 rshunt=1e12 cshunt=1e-16 klu"
 
 
 def sample_time(index):
