@@ -489,3 +489,69 @@ With the single anchor, the CI run of commit 31703b9 ended in SIGNOFF PASS but t
 pair alone for their tables and take the lower break as its mirror, because the trim bench's two pairs
 stayed within 0.002 % of each other at every corner in that run; the trim bench still runs both. The CI
 run of commit 5c399f0 took 190 CPU-minutes.
+
+Whole-converter deck stopped at fast phase edges
+------------------------------------------------
+
+The design review's unseen inputs stopped the convert bench's deck at ss_cold and ss_hot with a timestep
+too small, and the bench fell back to reltol 3e-4. The dense input set (``make dense``) reproduced it. At
+ss_hot and code 17 its deck stopped at 24.0256 us, in the third conversion, 24.4 ns after a rise of phi1,
+with "cause unrecorded", and two reruns stopped at the same time point (303 s of CPU each). At the last
+accepted point the phase generator's d12 was falling through 0.62 V on its MIM-loaded ramp and g1 had just
+left ground (13 mV), which is the place of the earlier stage-deck stops (timestep too small at reltol
+1e-3, above). The same inputs at ss_cold ran all 24 conversions.
+
+The stop is a Newton failure that never recovers. A ``show`` of the phase generator's devices after such
+a stop (input set B at ss_hot, which stopped after 0.69 us) gave NaN for every current and voltage,
+including those of the idle input inverter. A Newton iterate at the fast edge left NaN in the solution,
+and the kit's OSDI devices evaluate each shorter retry at the last iterate rather than at the last
+accepted point, so every retry failed and the step fell by eights to delmin. itl4 40 stopped at the same time point with the same time points
+before it. Sparse 1.3 stopped at 7.36 us, also 24.4 ns after phi1. Switching off XSPICE's limiting of
+the bridge inputs (convabsstep 10) took that deck past 24.0 us, but input set B then stopped at 4.02 us.
+A bench of the phase generator, both latches and the switch drivers at ss_hot, with no stage and no
+logic, stopped after 98 and 324 periods (the node named was phi1b, then strobe, 25 ns after phi1), while
+the phase generator alone with 150 fF loads ran 600 periods.
+
+Fix: the converter deck puts 100 aF on every node (``cshunt``), far below any node's own capacitance, so
+that nodes with none of their own keep a term in the matrix of every retry. With 10 aF the bench of the
+phase generator ran 600 periods, the dense set at ss_hot ran its 24 conversions, and the dense set at
+ss_cold still stopped once, at 81.01 us, at the strobe edge of the tenth decision of its tenth conversion.
+With 100 aF the same ss_cold deck ran all 24 conversions. A tighter charge tolerance also let the decks
+through (chgtol 1e-15 and 1e-16), at 1.9 and 2.7 times the CPU per simulated microsecond at ss_hot.
+These runs were hand runs of the dense bench's deck (commit ca244f2) on the extracted stage.
+
+The output at a decision was first read at the fall of p1e. The top plates of Cs and Cf open on the same
+edge and kick the output by about 4 mV within it (-0.4998 V before, -0.5042 V at the crossing, ss_hot),
+so the dense bench reads the level 1 ns before the fall.
+
+The model's full-scale term
+---------------------------
+
+model_agreement sat at its limit, 1 LSB at every corner, and on the review's unseen inputs the model read
+4 where the transistors read 5 at the negative end. The model held the input exactly, took its
+reference gain from the network's Cs/Cf with the anchor's loss, and had no offset. A hand-run stage deck
+at ss_hot and code 17 (the anchor's paths and three more, each stored residue read in every hold phase,
+extracted stage, reltol 5e-4) gave the terms directly:
+
+==============================================  ============  ==========================
+term                                            measured      the model before
+==============================================  ============  ==========================
+held input against the input (gain error)       +0.160 %      0
+held input at 0 V (offset)                      -0.117 mV     0
+residue added in each amplify phase (offset)    +0.063 mV     0
+reference step against Vref (gain error)        +0.379 %      +0.002 % (Cs/Cf and loss)
+==============================================  ============  ==========================
+
+The gain error of the held input was the same at ±0.125 V and ±0.4 V (0.160 and 0.157 %). The reference
+step is the difference of the first residues of two paths from the same held input with decisions 0 and
++1, in which the offsets and the cycle gain cancel. The converter's full scale follows the ratio of the
+two gains, -0.22 % here, which moves the codes near ±0.47 V by about one LSB. That is the known miss at
+the ends of the range, and the mismatch runs' span one code short.
+
+The model now holds vin (1 + sample_gain) + sample_offset, adds cycle_offset in every amplify phase, and
+takes its reference tables from the anchor's measured step, scaled to the other codes by the network's
+Cs/Cf. The anchor deck reads every path's first hold and first residue, which costs no new transient,
+and the convert bench's anchor runs path la beside ua and ub for the offset. Against the dense set's
+transistor codes, the model before the change differed by 1 LSB on 15 of 24 inputs at ss_hot and 5 of 24
+at ss_cold, and the new model on one input at each corner, an input within 0.1 LSB of a code edge (hand
+comparison of the dense runs' tables and codes at commit 9607130's parameters).

@@ -50,18 +50,37 @@ def decision_levels(values, count):
     return levels
 
 
+def decisions(levels, index):
+    """Decisions 1 to 9 of a conversion from its levels: each residue is twice the last less d Vref."""
+    return [round((2 * levels[index, cycle] - levels[index, cycle + 1]) / adc_codes.VREF) for cycle in range(1, CYCLES)]
+
+
+def input_referred(loose, tight, index):
+    """Largest change of a level between two runs, referred to the input (divided by 2 for every cycle
+    before it), in V, and its cycle. Levels after the first decision that differs are left out, because
+    there the residues part by a whole reference step and the code still agrees through redundancy."""
+    same = [a == b for a, b in zip(decisions(loose, index), decisions(tight, index))] + [False]
+    last = same.index(False) + 1
+    changes = {cycle: abs(loose[index, cycle] - tight[index, cycle]) / 2 ** (cycle - 1) for cycle in range(1, last + 1)}
+    cycle = max(changes, key=changes.__getitem__)
+    return changes[cycle], cycle
+
+
 def compare(loose, tight):
-    """Figures of two runs of the same inputs: code changes, and the largest change of a decision level
-    in mV with the conversion and cycle where it is."""
+    """Figures of two runs of the same inputs: code changes, decisions that differ, and the largest level
+    change referred to the input, in uV, with the conversion and cycle where it is."""
     codes_loose, levels_loose = loose
     codes_tight, levels_tight = tight
     if len(codes_loose) != len(codes_tight) or set(levels_loose) != set(levels_tight):
         raise adc_codes.MeasurementError("the two runs do not cover the same inputs")
-    changes = sum(a != b for a, b in zip(codes_loose, codes_tight))
-    where = max(levels_loose, key=lambda key: abs(levels_loose[key] - levels_tight[key]))
-    return {"code_changes": changes,
-            "level_change_mv": 1000 * abs(levels_loose[where] - levels_tight[where]),
-            "level_change_conversion": where[0], "level_change_cycle": where[1]}
+    inputs = range(1, len(codes_loose) + 1)
+    referred = {index: input_referred(levels_loose, levels_tight, index) for index in inputs}
+    worst = max(referred, key=lambda index: referred[index][0])
+    return {"code_changes": sum(a != b for a, b in zip(codes_loose, codes_tight)),
+            "decision_changes": sum(a != b for index in inputs
+                                    for a, b in zip(decisions(levels_loose, index), decisions(levels_tight, index))),
+            "level_change_uv": 1e6 * referred[worst][0],
+            "level_change_conversion": worst, "level_change_cycle": referred[worst][1]}
 
 
 def children_cpu():
@@ -143,16 +162,22 @@ def report(folder, commit):
     title = f"Tolerance at {TOLERANCE_CORNER}"
     lines += [title, "-" * len(title), "",
               f"{inputs} inputs at code {int(code)}, in one deck at the deck's reltol 2e-3 and in one at the sign-off's 1e-4.",
-              "The level is the differential output 1 ns before the latches' input plates open, at each of the ten",
-              f"decisions of a conversion. {int(changes)} of {inputs} codes differ; both decks took {cpu / 60:.1f} CPU-minutes together.", ""]
+              "A level is the differential output 1 ns before the latches' input plates open, at each of the ten",
+              "decisions of a conversion. The table gives the change of the held input between the two tolerances,",
+              "and the largest change of a level divided by 2 for every cycle before it, up to the first decision",
+              f"that differs. {int(changes)} of {inputs} codes differ; both decks took {cpu / 60:.1f} CPU-minutes together.", ""]
     rows = []
     for index in range(1, inputs + 1):
         vin, loose, tight = need(values, f"input{index}", f"code{index}", f"signoff_code{index}")
-        differences = [abs(a - b) for a, b in (need(values, f"d{index}_{cycle}", f"signoff_d{index}_{cycle}")
-                                                for cycle in range(1, CYCLES + 1))]
-        worst = max(range(CYCLES), key=differences.__getitem__)
-        rows.append([f"{vin:+.4f}", int(loose), int(tight), f"{1000 * differences[worst]:.3f}", worst + 1])
-    lines += rst_table(["input (V)", "code at 2e-3", "code at 1e-4", "largest level change (mV)", "at decision"], rows)
+        levels = {label: {(index, cycle): value for cycle, value in
+                          enumerate(need(values, *(f"{prefix}d{index}_{cycle}" for cycle in range(1, CYCLES + 1))), 1)}
+                  for label, prefix in (("deck", ""), ("signoff", "signoff_"))}
+        held = abs(levels["deck"][index, 1] - levels["signoff"][index, 1])
+        change, cycle = input_referred(levels["deck"], levels["signoff"], index)
+        differing = sum(a != b for a, b in zip(decisions(levels["deck"], index), decisions(levels["signoff"], index)))
+        rows.append([f"{vin:+.4f}", int(loose), int(tight), f"{1e6 * held:.0f}", f"{1e6 * change:.0f}", cycle, differing])
+    lines += rst_table(["input (V)", "code at 2e-3", "code at 1e-4", "held input (uV)", "input-referred (uV)",
+                        "at decision", "decisions that differ"], rows)
     return "\n".join(lines) + "\n"
 
 

@@ -7,7 +7,7 @@ from adc_codes import MeasurementError
 
 
 def levels(count, value=0.1):
-    return {(index, cycle): value for index in range(1, count + 1) for cycle in range(1, 11)}
+    return {key: level for index in range(1, count + 1) for key, level in conversion(value, index).items()}
 
 
 def test_dense_inputs_cover_the_thresholds():
@@ -39,17 +39,35 @@ def test_decision_levels_read_every_cycle():
         dense.decision_levels(adc_codes.log_values(text.replace("d2_7 =", "dx_7 =")), 2)
 
 
+def conversion(vin, index, shift=0.0, flip_at=None):
+    """Levels of an ideal conversion of vin as {(index, cycle): level}, each level moved by shift referred
+    to the input, and with flip_at the decision of that cycle taken one step higher."""
+    levels, residue = {}, vin
+    for cycle in range(1, 11):
+        levels[index, cycle] = residue + shift * 2 ** (cycle - 1)
+        decision = 1 if residue > 0.125 else -1 if residue < -0.125 else 0
+        if cycle == flip_at:
+            decision += 1
+        residue = 2 * residue - 0.5 * decision
+    return levels
+
+
+def test_decisions_come_back_from_the_levels():
+    # residues -0.108, -0.217, 0.067, 0.133, -0.234, 0.032, 0.064, 0.128, -0.244 V
+    levels = conversion(-0.108375, 1)
+    assert dense.decisions(levels, 1) == [0, -1, 0, 1, -1, 0, 0, 1, -1]
+
+
 def test_compare_counts_code_changes_and_finds_the_largest_level_change():
-    loose = ([30, 380, 387], levels(3))
-    tight_levels = levels(3)
-    tight_levels[2, 4] = 0.1012
-    tight_levels[3, 9] = 0.0997
-    tight = ([30, 381, 387], tight_levels)
+    loose = ([30, 380], {**conversion(-0.47, 1), **conversion(-0.1285, 2)})
+    tight = ([30, 381], {**conversion(-0.47, 1, 40e-6), **conversion(-0.1285, 2, 100e-6, flip_at=9)})
     for first, second in ((loose, tight), (tight, loose)):
         figures = dense.compare(first, second)
         assert figures["code_changes"] == 1
-        assert figures["level_change_mv"] == pytest.approx(1.2)
-        assert (figures["level_change_conversion"], figures["level_change_cycle"]) == (2, 4)
+        assert figures["decision_changes"] == 1
+        # the flipped ninth decision parts the tenth levels by 0.5 V, which is left out
+        assert figures["level_change_uv"] == pytest.approx(100, rel=1e-6)
+        assert figures["level_change_conversion"] == 2
 
 
 def test_compare_refuses_runs_of_different_inputs():
@@ -117,9 +135,9 @@ def tolerance_log():
     text = "trim_code = 17\ncode_changes = 1\ndeck_cpu_s = 1200\n"
     for index, (vin, loose, tight) in enumerate(((-0.47, 30, 30), (0.1, 614, 615)), 1):
         text += f"input{index} = {vin}\ncode{index} = {loose}\nsignoff_code{index} = {tight}\n"
-        for cycle in range(1, 11):
-            shift = 0.0004 if (index, cycle) == (2, 6) else 0.0
-            text += f"d{index}_{cycle} = 0.1\nsignoff_d{index}_{cycle} = {0.1 + shift}\n"
+        shifted = conversion(vin, index, 250e-6 if index == 2 else 0.0)
+        for (_, cycle), level in conversion(vin, index).items():
+            text += f"d{index}_{cycle} = {level}\nsignoff_d{index}_{cycle} = {shifted[index, cycle]}\n"
     return text
 
 
@@ -130,7 +148,7 @@ def test_report_tabulates_every_corner(tmp_path):
     text = dense.report(tmp_path, "abc1234")
     assert "commit abc1234" in text and "ss_cold, trim code 19" in text and "ss_hot, trim code 19" in text
     assert "-0.4700    30     31    +1     30     -1" in text
-    assert "+0.1000    614           615           0.400                      6" in text
+    assert "+0.1000    614           615           250              250" in text
     assert "1 of 2 codes differ" in text
 
 
