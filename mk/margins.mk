@@ -39,3 +39,18 @@ offset-blocks: build
 	-signoff run margins/offset.toml --only spec -j 2 --out $(OFFSET_OUT)
 	@test -s $(OFFSET_OUT)/spec/table.md && grep -q "tt sample" $(OFFSET_OUT)/spec/table.md
 	@cat $(OFFSET_OUT)/spec/table.md
+
+# the dense input set at ss_cold and ss_hot at the procedure's code, two ngspice processes at a time, then
+# eight of its inputs at tt at the deck's tolerance and at the sign-off's, and the table in doc/dense.rst
+DENSE_OUT := build/signoff/dense
+
+.PHONY: dense
+dense: build
+	@mkdir -p $(DENSE_OUT)
+	signoff sim margins/dense.toml dense --corner ss_cold --out $(DENSE_OUT)/ss_cold > $(DENSE_OUT)/ss_cold.log 2>&1 & cold=$$!; \
+	  signoff sim margins/dense.toml dense --corner ss_hot --out $(DENSE_OUT)/ss_hot > $(DENSE_OUT)/ss_hot.log 2>&1 & hot=$$!; \
+	  wait $$cold; wait $$hot; true
+	-signoff sim margins/dense.toml tolerance --corner tt --out $(DENSE_OUT)/tt > $(DENSE_OUT)/tt.log 2>&1
+	@grep -h "^row " $(DENSE_OUT)/ss_cold.log $(DENSE_OUT)/ss_hot.log $(DENSE_OUT)/tt.log
+	$(PYTHON) tools/dense.py --report $(DENSE_OUT) > $(DENSE_OUT)/dense.rst
+	cp $(DENSE_OUT)/dense.rst doc/dense.rst
