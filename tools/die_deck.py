@@ -8,6 +8,9 @@ import trim_table
 NAME = "d"
 PATHS = [trim_table.PATHS[name] for name in trim_table.PATHS]
 READS = dict(zip(trim_table.PATHS, stage_deck.sequence_reads(PATHS)))
+# the held input and the first residue of every path, for the model's sample, offset and reference terms
+FIRST_READS = {path: (start + stage_deck.read_time(0), start + stage_deck.read_time(1))
+               for path, start in zip(trim_table.PATHS, stage_deck.sequence_starts(PATHS))}
 END = max(READS.values()) + 20e-9
 
 # The signature is the stage's differential output in the closed-loop reset that follows the release of
@@ -70,6 +73,9 @@ def stored_lines():
     lines.append(f"let stored = {stage_deck.residue_expression(NAME)[0]}")
     for path, read in READS.items():
         lines += [f"meas tran r_{path} find stored at={read:.7g}", f"print r_{path}"]
+    for path, (held, first) in FIRST_READS.items():
+        lines += [f"meas tran r0_{path} find stored at={held:.7g}", f"meas tran r1_{path} find stored at={first:.7g}",
+                  f"print r0_{path} r1_{path}"]
     return lines
 
 

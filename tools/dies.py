@@ -30,7 +30,7 @@ def die_table(setting):
     gain = die_deck.network_gain(values)
     measured = trim_table.break_steps(values, trim_table.ANCHOR)
     table = trim_table.Table(gain, trim_table.ANCHOR, measured, trim_table.loss_of(gain[trim_table.ANCHOR], measured[0]),
-                             trim_table.loss_of(gain[trim_table.ANCHOR], measured[1]))
+                             trim_table.loss_of(gain[trim_table.ANCHOR], measured[1]), reads=values)
     return table, signature(values, "die")
 
 

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 import die_deck
+import model_params
 import dies
 import stage_deck
 import trim_table
@@ -72,6 +73,10 @@ def test_die_deck_reads_every_path_and_the_signature():
     for path, read in die_deck.READS.items():
         assert f"meas tran r_{path} find stored at={read:.7g}" in text
     assert "meas tran signature find die_output at=1.3e-06" in text
+    # first hold and first residue of each path, one read period into its own cycles
+    for path, start in zip(die_deck.READS, stage_deck.sequence_starts(die_deck.PATHS)):
+        assert f"meas tran r0_{path} find stored at={start + stage_deck.read_time(0):.7g}" in text
+        assert f"meas tran r1_{path} find stored at={start + stage_deck.read_time(1):.7g}" in text
     # the network's forcing opens before the AC runs, after the transient
     assert text.index("tran 5n") < text.index("alter rfxp = 0.001") < text.index("ac lin")
     # every code's Cf and one Cs
@@ -173,6 +178,8 @@ def die_log(upper, lower, signature=-6850.0):
     values = network_values()
     text = "".join(f"{name} = {value:.12e}\n" for name, value in values.items())
     text += f"r_ua = {upper / 200}\nr_ub = {-upper / 200}\nr_lb = {lower / 200}\nr_la = {-lower / 200}\n"
+    # held inputs of +-125 mV with 0.1 % gain and 1 mV offset, first residues with 2 mV of cycle offset
+    text += "r0_ua = 0.126125\nr0_la = -0.124125\nr1_ua = 0.2545\nr1_la = -0.2455\nr1_ub = -0.2455\nr1_lb = 0.2545\n"
     return text + (f"signature_uv = {signature}\n" if signature is not None else "")
 
 
@@ -185,6 +192,10 @@ def test_die_table_takes_its_anchor_from_the_sequence(monkeypatch):
     # codes away from the anchor follow the network with the anchor's loss
     gain = die_deck.network_gain(network_values())
     assert table.upper[0] - table.upper[16] == pytest.approx(100 * (gain[0] - gain[16]) * (1 + table.loss_upper) / 2)
+    # the model's anchor terms come from the same session
+    values = model_params.from_table(table)
+    assert values["sample_gain"] == pytest.approx(0.1)
+    assert values["sample_offset"] == pytest.approx(0.001)
 
 
 def test_die_table_without_a_signature_fails(monkeypatch):
