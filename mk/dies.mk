@@ -1,7 +1,8 @@
 # Thirty mismatched dies at typical, eight of them on the whole converter, and their record in
-# doc/dies.rst with its plot. Takes hours: two ngspice processes at a time, each on one thread.
+# doc/dies.rst with its plot. Takes hours: DIES_JOBS ngspice processes at a time, each on one thread.
 
 DIES_OUT := build/signoff/dies
+DIES_JOBS ?= 2
 
 .PHONY: dies dies-record
 
@@ -10,7 +11,7 @@ DIES_OUT := build/signoff/dies
 dies: build
 	@mkdir -p build/signoff
 	git rev-parse --short HEAD > $(DIES_OUT).commit
-	-signoff run margins/dies.toml --only spec -j 2 --out $(DIES_OUT)
+	-signoff run margins/dies.toml --only spec -j $(DIES_JOBS) --out $(DIES_OUT)
 	@test -s $(DIES_OUT)/spec/table.md && cat $(DIES_OUT)/spec/table.md
 	$(MAKE) dies-record
 
