@@ -828,3 +828,16 @@ and the convert bench's anchor runs path la beside ua and ub for the offset. Aga
 transistor codes, the model before the change differed by 1 LSB on 15 of 24 inputs at ss_hot and 5 of 24
 at ss_cold, and the new model on one input at each corner, an input within 0.1 LSB of a code edge (hand
 comparison of the dense runs' tables and codes at commit 9607130's parameters).
+
+The threshold and capmatch benches stay samples of their blocks
+---------------------------------------------------------------
+
+A die's decks place the macro's blocks first in one order so that one mismatch sample is one die. The
+threshold bench (30 samples of both latches with the phase generator and bias_mirror) and the capmatch
+bench (30 samples of capnet alone) were tried the same way, with a static adc_analog placed ahead of
+their own cells so that their draws would come from the same die. A hand run of the threshold deck at
+ss_cold took 231 s of CPU against 33 s, and its operating points converged only by the transient
+fallback, because the stage's floating plates and its held CMFB have no DC path with the clocks
+stopped. Their rows judge one block's spread over many samples, for which a sample of the block is the
+right draw, and the die's own thresholds come from the dies bench's threshold deck. Both benches stay
+samples of their blocks; the 30-sample figures are not figures of the dies of ``make dies``.
