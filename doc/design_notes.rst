@@ -841,3 +841,16 @@ fallback, because the stage's floating plates and its held CMFB have no DC path 
 stopped. Their rows judge one block's spread over many samples, for which a sample of the block is the
 right draw, and the die's own thresholds come from the dies bench's threshold deck. Both benches stay
 samples of their blocks; the 30-sample figures are not figures of the dies of ``make dies``.
+
+What the converter deck's 100 aF costs
+--------------------------------------
+
+The 100 aF on every node of the converter deck is not free. The check deck of the dies bench (die 2 at
+tt, code 17, reltol 5e-4, the stage running ua, ub, la and lb in sequence) read dG of -0.0268 % and
+-0.0272 % (upper and lower break) without it and -0.0059 % and -0.0077 % with ``cshunt=1e-16`` added,
+a shift of about +0.020 % on both breaks; the signature moved by 0.01 uV (hand runs of the decks that
+signoff sim wrote for commit 15661e2). A shift of +0.020 % in dG moves a code at a first-cycle break by
+about 0.05 LSB, so the converter deck's codes carry that much beside its tolerance. It was not traced to
+one node; the stage decks, from which the trim code and every gain row come, have no such shunt. The
+same added shunt let die 2's anchor deck, which stops with a timestep too small at 5.68 us at reltol
+5e-4, run to its end, but it is not used on the stage decks for the shift above.
