@@ -854,3 +854,26 @@ about 0.05 LSB, so the converter deck's codes carry that much beside its toleran
 one node; the stage decks, from which the trim code and every gain row come, have no such shunt. The
 same added shunt let die 2's anchor deck, which stops with a timestep too small at 5.68 us at reltol
 5e-4, run to its end, but it is not used on the stage decks for the shift above.
+
+The CI inputs stopped the converter deck at ss_cold with 100 aF
+---------------------------------------------------------------
+
+With 100 aF on every node, the dense set ran at both slow corners, but the convert bench's own eight
+inputs then stopped at ss_cold at 48.03 us, in the sixth conversion ("cause unrecorded"), at the same
+time point in a hand run and in the CI run of commit 8fe2f97. They had run without the shunt. The
+shunt moves the stops; it does not remove them. The bench then reran the whole deck at reltol 3e-4: in
+that CI run, with the machine loaded past its eight cores, the stopped deck took 13.8 minutes of wall
+time and the rerun 25.4, and the whole run took 263 CPU-minutes against the plan's 200.
+
+The convert bench now keeps the codes that a stopped deck finished and converts the other inputs in a
+new deck from reset, at the same options; only a deck that finishes no conversion goes to the tighter
+tolerances. A conversion is finished when its drdy came and its bits were read before the stop. The
+check of that exposed a fault of the reading: after the stop ngspice still printed bits for the sixth to
+eighth conversions, read at the fifth's time, because their drdy times were missing and the read time
+kept its last value. Codes are now read only where the conversion's own drdy time is in the log. The
+bench prints how many decks it restarted (deck_restarts) and over how many conversions its supply
+current is averaged, because a stopped deck's current is not used. At ss_cold the first deck stopped
+after five conversions and the second converted the other three; the eight codes are those of the
+rerun at 3e-4 (30, 380, 387, 474, 574, 636, 643, 988), the supply current over the second deck's two
+conversions is 157.72 uA as before, and the bench took 1229 s of CPU (signoff sim of the convert bench
+at ss_cold, with the change, on the machine shared with other runs).

@@ -46,10 +46,14 @@ def logic_level(volts, vdd):
 
 
 def codes_from_log(text, count, vdd):
-    """The codes code1..codeN from the bit voltages bit<k>_<i> (i = 0 is the LSB) that the deck prints."""
+    """The codes code1..codeN from the bit voltages bit<k>_<i> (i = 0 is the LSB) that the deck prints.
+    Conversion k needs its own drdy time tready<k>: without it ngspice reads the bits at the last time it
+    had, which is the previous conversion's."""
     values = log_values(text)
     codes = []
     for k in range(1, count + 1):
+        if f"tready{k}" not in values:
+            raise MeasurementError(f"the log has no drdy time tready{k}")
         bits = []
         for i in range(BITS):
             name = f"bit{k}_{i}"

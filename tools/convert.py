@@ -29,18 +29,50 @@ def model_codes(setting, params, code, inputs):
     return [int(values[f"code{index}"]) for index in range(1, len(inputs) + 1)]
 
 
-def transistor_codes(setting, inputs, code):
-    """Codes of the whole converter on transistors, and each process's supply current."""
-    groups = [inputs[start:start + GROUP] for start in range(0, len(inputs), GROUP)]
+def converted(setting, name, inputs, code):
+    """Codes of the inputs on the whole converter, and (supply current, conversions it covers) of every
+    deck that ran to its end. A deck that stops with a timestep too small keeps the codes that it
+    finished, and a new deck at the same options converts the other inputs from reset, so no code mixes
+    two tolerances; a deck that finishes none is rerun at spice_runs' tighter options."""
     include = setting.root / "spice" / "shortcycle_adc.spice"
     model = setting.logic_model()
-    decks = [setting.deck(f"convert{index}", converter_deck.body(group, code, model, include))
-             for index, group in enumerate(groups)]
-    codes, currents = [], []
-    for group, text in zip(groups, spice_runs.run(decks)):
-        codes += adc_codes.codes_from_log(text, len(group), setting.vdd)
-        currents.append(adc_codes.log_values(text).get("supply_current_ua", float("nan")))
-    return codes, currents
+    codes, currents, rest, part = [], [], list(inputs), 0
+    while rest:
+        deck = setting.deck(f"{name}_{part}" if part else name, converter_deck.body(rest, code, model, include))
+        stopped, text = spice_runs.attempt(deck)
+        finished = converter_deck.finished_codes(text, len(rest), setting.vdd) if stopped else []
+        if stopped and finished:
+            print(f"{deck.name} stopped with a timestep too small after {len(finished)} of {len(rest)} conversions; "
+                  f"the next deck converts the other {len(rest) - len(finished)} from reset at the same options", flush=True)
+            codes += finished
+            rest = rest[len(finished):]
+            part += 1
+            continue
+        if stopped:
+            text = spice_runs.fallback(deck)
+        codes += adc_codes.codes_from_log(text, len(rest), setting.vdd)
+        current = adc_codes.log_values(text).get("supply_current_ua", float("nan"))
+        if current != current:
+            raise adc_codes.MeasurementError(f"{deck.name} printed no supply current")
+        # the deck averages from its first sample to its last, or over one conversion with a single input
+        currents.append((current, max(len(rest) - 1, 1)))
+        rest = []
+    return codes, currents, part
+
+
+def transistor_codes(setting, inputs, code):
+    """Codes of the whole converter on transistors, and the supply current averaged over the conversions
+    of the decks that ran to their end."""
+    codes, currents, restarts = [], [], 0
+    for index, start in enumerate(range(0, len(inputs), GROUP)):
+        found, measured, parts = converted(setting, f"convert{index}", inputs[start:start + GROUP], code)
+        codes += found
+        currents += measured
+        restarts += parts
+    conversions = sum(count for _, count in currents)
+    print(f"deck_restarts = {restarts}")
+    print(f"supply_conversions = {conversions}")
+    return codes, sum(value * count for value, count in currents) / conversions
 
 
 # The upper break's pair, and la for the model's sample gain and offsets: ua and la hold +-Vref/4.
@@ -69,16 +101,13 @@ def main():
     print(f"trim_code = {code}")
 
     inputs = adc_codes.dc_inputs()
-    codes, currents = transistor_codes(setting, inputs, code)
+    codes, current = transistor_codes(setting, inputs, code)
     for index, (vin, found) in enumerate(zip(inputs, codes), 1):
         print(f"code{index} = {found}")
         print(f"ideal{index} = {adc_codes.ideal_code(vin)}")
     worst, _ = adc_codes.worst_error(codes, inputs)
     print(f"error_lsb = {worst}")
-    # every process converts as many inputs, so the mean of their averages is the average over all conversions
-    if not all(value == value for value in currents):
-        raise adc_codes.MeasurementError("a run printed no supply current")
-    print(f"supply_current_ua = {sum(currents) / len(currents):.2f}")
+    print(f"supply_current_ua = {current:.2f}")
 
     if params is not None:
         modelled = model_codes(setting, params, code, inputs)

@@ -1,5 +1,9 @@
 """The whole-converter testbench: DC inputs, one after another, at one trim code."""
 
+import re
+
+import adc_codes
+
 PERIOD = 666.7e-9
 PERIODS = 12
 CONVERSION = PERIODS * PERIOD
@@ -10,6 +14,8 @@ FIRST_SAMPLE_PERIOD = 3
 SAMPLE_IN_PERIOD = 661.6e-9
 # drdy rises about 10 periods after a conversion's sample
 READY_PERIODS = 10.5
+# the bits are read this long after drdy rises
+READ_DELAY = 150e-9
 
 
 # A Newton iterate that overshoots at a fast edge can leave NaN in the solution, and ngspice starts every
@@ -98,7 +104,7 @@ def body(inputs, trim, logic_model, include, options=OPTIONS, decisions=False):
               "print supply_current_ua"]
     for index in range(len(inputs)):
         lines.append(f"meas tran tready{index + 1} when v(drdy)=v(half) rise={index + 1}")
-        lines.append(f"let tread = tready{index + 1} + 150n")
+        lines.append(f"let tread = tready{index + 1} + {READ_DELAY * 1e9:g}n")
         for bit in range(10):
             lines.append(f"meas tran bit{index + 1}_{bit} find v(dout{bit}) at=$&tread")
     if decisions:
@@ -114,3 +120,19 @@ def body(inputs, trim, logic_model, include, options=OPTIONS, decisions=False):
     lines += [".endc"]
     return "\n".join(lines) + "\n"
 
+
+
+STOP = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
+
+
+def finished_codes(text, count, vdd):
+    """Codes of the conversions that a deck stopped with a timestep too small had finished: those whose
+    drdy came and whose bits were read before the time of the stop."""
+    stop = STOP.search(text)
+    if not stop:
+        raise adc_codes.MeasurementError("the log of a stopped deck names no time of its stop")
+    values = adc_codes.log_values(text)
+    done = 0
+    while done < count and values.get(f"tready{done + 1}", float("inf")) + READ_DELAY < float(stop[1]):
+        done += 1
+    return adc_codes.codes_from_log(text, done, vdd)

@@ -115,15 +115,31 @@ def _checked(deck, code, text):
 WORKERS = 1
 
 
+def attempt(deck):
+    """(stopped, log) of one run of the deck: stopped when it ended with a timestep too small; any other
+    failure raises."""
+    return _checked(deck, *_ngspice(deck))
+
+
+def fallback(deck):
+    """The log of a deck that stopped with a timestep too small, rerun with each of FALLBACK_OPTIONS in
+    turn until it runs."""
+    for number, options in enumerate(FALLBACK_OPTIONS, 1):
+        retry = deck.with_name(f"{deck.stem}_fallback{number}.sp")
+        retry.write_text(with_fallback(deck.read_text(), options))
+        print(f"{deck.name} stopped with a timestep too small; rerun {retry.name} with {options}", flush=True)
+        stopped, text = attempt(retry)
+        if not stopped:
+            return text
+    raise MeasurementError(f"ngspice stopped with a timestep too small on {deck.name} at every tolerance")
+
+
 def run(decks, workers=WORKERS, together=False):
     """Run the decks, at most `workers` at a time, and return their logs in order. A deck that stops with a
     timestep too small is rerun with each of FALLBACK_OPTIONS in turn until it runs, and says so; any other
     failure, or a stop at the last options, raises. With together, the decks make one figure between them,
     so when one stops all of them are rerun with the same options, and the figure never mixes two
     tolerances."""
-
-    def attempt(deck):
-        return _checked(deck, *_ngspice(deck))
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(decks, pool.map(attempt, decks)))

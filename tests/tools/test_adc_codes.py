@@ -26,7 +26,8 @@ def test_case_list_must_not_be_empty(tmp_path):
 
 
 def bit_lines(index, code, vdd=1.2, low=0.01):
-    return "".join(f"bit{index}_{bit} = {vdd if (code >> bit) & 1 else low}\n" for bit in range(10))
+    return f"tready{index} = {8e-6 * index:.6g}\n" + "".join(
+        f"bit{index}_{bit} = {vdd if (code >> bit) & 1 else low}\n" for bit in range(10))
 
 
 def test_codes_from_log_reads_lsb_first():
@@ -38,6 +39,13 @@ def test_codes_from_log_fails_on_a_missing_bit():
     text = bit_lines(1, 643).replace("bit1_7 =", "bitx_7 =")
     with pytest.raises(MeasurementError):
         adc_codes.codes_from_log(text, 1, 1.2)
+
+
+def test_codes_from_log_fails_without_the_conversions_drdy():
+    # ngspice reads bits at the previous conversion's time when a drdy never came
+    text = bit_lines(1, 643) + bit_lines(2, 643).replace("tready2 =", "treadyx =")
+    with pytest.raises(MeasurementError):
+        adc_codes.codes_from_log(text, 2, 1.2)
 
 
 def test_codes_from_log_fails_on_a_level_between_rails():
