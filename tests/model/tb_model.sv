@@ -11,9 +11,11 @@ module tb_model;
 
   // ramp with HITS conversions per code over RAMP_SPAN times full scale
   // With the nominal noise a code's DNL moves by 0.03 LSB rms from seed to
-  // seed at 128 hits.
+  // seed at 128 hits. The span reaches 51 LSB past each end, so that both end
+  // codes get hits on a mismatch die whose offset moves the range by tens of
+  // LSB (a die at -22 LSB missed code 0 with a span of 1.02).
   localparam int HITS = 128;
-  localparam real RAMP_SPAN = 1.02;
+  localparam real RAMP_SPAN = 1.10;
 
   // 1 kHz sine at -1 dBFS, 67 cycles in 8192 conversions (1022 Hz at 125 kS/s)
   localparam int SINE_SAMPLES = 8192;
