@@ -64,7 +64,7 @@ trim: build
 	@grep -E "^(trim_code|procedure_|dg_transient|gain_error_pct|table_error_pct|largest_step_pct|ref_gain)" \
 	  build/trim-sim/spec/trim/$(CORNER)/command.log
 
-# the model at one corner: DNL, INL and the spectrum with and without trim, and the datasheet's plots
+# the model at one corner: DNL and INL after trim, the spectrum with and without trim, and the datasheet's plots
 MODEL_SIM := build/model-sim/spec/model/$(CORNER)
 model: build
 	set -o pipefail; signoff sim $(CONFIG) model --corner $(CORNER) --out build/model-sim | grep "^row "

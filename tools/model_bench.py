@@ -69,14 +69,19 @@ def latch_noise(kelvin):
     return model_params.sampled_noise(LATCH_GATE_CAPACITANCE, kelvin) * LATCH_ATTENUATION
 
 
-def icarus(setting, params, trim, name):
+def icarus(setting, params, trim, name, sine_only=False):
+    """DNL, INL and missing codes from the code-density ramp, and the sine's figures; with sine_only, the
+    sine alone."""
     folder = setting.folder / name
     folder.mkdir(exist_ok=True)
-    spice_runs.vvp(setting.root, spice_runs.MODEL_IMAGE, folder, "model.log", f"+params={params}", f"+trim={trim}")
+    spice_runs.vvp(setting.root, spice_runs.MODEL_IMAGE, folder, "model.log", f"+params={params}", f"+trim={trim}",
+                   *(["+sine_only"] if sine_only else []))
     try:
+        _, _, sine = model_figures.sine_record(folder / "sine.codes")
+        if sine_only:
+            return sine
         _, codes = model_figures.read_codes(folder / "density.codes")
         dnl, inl, missing = model_figures.density(codes)
-        _, _, sine = model_figures.sine_record(folder / "sine.codes")
     except model_figures.MeasurementError as error:
         raise adc_codes.MeasurementError(str(error)) from None
     return {"dnl_lsb": model_figures.worst(dnl), "inl_lsb": model_figures.worst(inl), "missing_codes": missing, **sine}
@@ -107,8 +112,10 @@ def main():
 
     code = trim_procedure.choose(setting, params)
     print(f"trim_code = {code}")
+    # Without trim only the sine is run: its SNDR is the datasheet's figure without trim, and the ramp's
+    # DNL without trim, 95 % of the Icarus run's time, served no row and no document.
     for label, trim in (("untrimmed", UNTRIMMED), ("trimmed", code)):
-        figures = icarus(setting, params, trim, label)
+        figures = icarus(setting, params, trim, label, sine_only=label == "untrimmed")
         for name, value in figures.items():
             stem, unit = name.rsplit("_", 1)
             print(f"{name if label == 'trimmed' else f'{stem}_untrimmed_{unit}'} = {value:.4f}")

@@ -240,6 +240,10 @@ HOLD_INPUT = 0.47
 # still stopped, and a settle figure mixed 1e-3 and 1e-4 (0.157 mV at tt against 0.012 mV with all three
 # decks at 5e-4). At reltol 5e-4 one of the same 32 decks stopped, for about a fifth more CPU a deck.
 STAGE_OPTIONS = ".option reltol=5e-4 abstol=1e-10 rshunt=1e12 klu"
+# The settle decks make one figure between them, so a stop of one reruns all three. With the macro's
+# instances first, the short deck stopped at tt at 1.675 us on phi1 at 5e-4 (CI run of commit 8fe2f97),
+# and the three reruns at 3e-4 cost more than running them there from the start.
+SETTLE_OPTIONS = ".option reltol=3e-4 abstol=1e-10 rshunt=1e12 klu"
 
 # settle pairs: input, decision, and the long twin's amplify and hold stretch
 STEP_PAIRS = {"p": (0.0, +1), "n": (0.0, -1)}
@@ -262,7 +266,7 @@ def _stored(names, read, late):
 def long_twins(include, pairs, clock_name, stretch, hold_stretch):
     """Paths whose first-cycle phases last longer in all by STRETCH. They give the final value of each
     short path's stored residue."""
-    lines = [STAGE_OPTIONS] + common(include, 16) + clock(clock_name, FIRST_CYCLE + 3, stretch, hold_stretch)
+    lines = [SETTLE_OPTIONS] + common(include, 16) + clock(clock_name, FIRST_CYCLE + 3, stretch, hold_stretch)
     for end, (vin, decision) in pairs.items():
         lines += path("l" + end, vin, [decision], clock_name=clock_name, stretch=stretch, hold_stretch=hold_stretch)
     return "\n".join(lines + _stored(["l" + end for end in pairs], 0, read_time(1) + STRETCH))
@@ -271,7 +275,7 @@ def long_twins(include, pairs, clock_name, stretch, hold_stretch):
 def short_paths(include):
     """The short twins on the pin clock, and the kickback pairs: hold outputs 5 mV either side of latch
     H's threshold, with the latches strobed and not strobed."""
-    lines = [STAGE_OPTIONS] + common(include, 16)
+    lines = [SETTLE_OPTIONS] + common(include, 16)
     names = []
     for end, (vin, decision) in {**STEP_PAIRS, **HOLD_PAIR}.items():
         lines += path("s" + end, vin, [decision])

@@ -68,3 +68,14 @@ def test_threshold_deck_keeps_its_bisection():
     body = model_bench.threshold_body(Path(__file__).resolve().parents[2])
     assert "print error_mv" in body and "../spice" not in body
     assert ".end\n" not in body + "\n" or body.rstrip().endswith(".endc")
+
+
+def test_the_untrimmed_run_is_the_sine_alone(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model_bench.spice_runs, "vvp", lambda root, image, folder, log, *args: calls.append(args))
+    monkeypatch.setattr(model_bench.model_figures, "sine_record", lambda path: ({}, 1.0, {"sndr_db": 59.0}))
+    monkeypatch.setattr(model_bench.model_figures, "read_codes",
+                        lambda path: pytest.fail("the sine-only run reads no code density"))
+    setting = SimpleNamespace(folder=tmp_path, root=tmp_path)
+    assert model_bench.icarus(setting, "p.params", 16, "untrimmed", sine_only=True) == {"sndr_db": 59.0}
+    assert calls == [("+params=p.params", "+trim=16", "+sine_only")]
