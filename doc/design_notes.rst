@@ -877,3 +877,22 @@ after five conversions and the second converted the other three; the eight codes
 rerun at 3e-4 (30, 380, 387, 474, 574, 636, 643, 988), the supply current over the second deck's two
 conversions is 157.72 uA as before, and the bench took 1229 s of CPU (signoff sim of the convert bench
 at ss_cold, with the change, on the machine shared with other runs).
+
+CPU of the whole run after the die order
+----------------------------------------
+
+The CI run of commit 8fe2f97 (SIGNOFF PASS in both configurations) took 263 CPU-minutes, with the
+machine loaded past its eight cores by the dense and dies runs beside it. Three of its decks stopped
+with a timestep too small and were rerun at reltol 3e-4: the converter deck at ss_cold (above), the
+settle bench's short deck at tt at 1.675 us on phi1, which sent all three settle decks to a rerun of
+9.2 minutes of wall time, and the dies bench's anchor deck of die 2 at 5.68 us. The settle decks now run
+at reltol 3e-4 from the start (SETTLE_OPTIONS): at ss_cold the bench took 441 s of CPU with no rerun and
+read 0.0276 mV against 0.0282 mV at 5e-4 (signoff sim of the settle bench on commit de9a8ab's parent with
+the change, on the shared machine). The model bench no longer runs the code-density ramp without trim,
+which was 95 % of that Icarus run's time and gave only the untrimmed DNL, which no row or document uses;
+the untrimmed sine stays for the datasheet's SNDR without trim.
+
+Tried on the converter deck and not kept, each on the typ bench's deck at tt cut to two conversions
+(hand runs on the shared machine, the same bits in every run): the 100 aF on every node costs 6 % of its
+CPU (234 s against 221 s), and a 20 ns step limit saved 5 % (223 s against 234 s), because the time
+points follow the phase edges.
