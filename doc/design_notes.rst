@@ -469,8 +469,10 @@ The first `make mismatch` run trimmed each sample with the convert bench's proce
 mirrors) are separate stage instances in one deck. With mismatch each instance has its own offset, and
 the difference of two instances' residues, which is 2 Vref dG on a nominal stage, then carries the
 difference of their offsets. A tester trims one stage, so this is a fault of the bench and not of the
-procedure. The mismatch run now converts at the nominal code 17 and says so. A table that holds under
-mismatch would run the four paths one after another on one instance, for about the same CPU time.
+procedure. The mismatch run then converted at the nominal code 17 and said so. A table that holds under
+mismatch runs the four paths one after another on one instance, for about the same CPU time; the dies
+bench and ``make dies`` now do that (section "Break-point paths in sequence and the common mode after
+release"), and ``make mismatch``, whose dies were not the dies of their tables, was removed.
 
 make typ printed nothing
 ------------------------
@@ -896,3 +898,11 @@ Tried on the converter deck and not kept, each on the typ bench's deck at tt cut
 (hand runs on the shared machine, the same bits in every run): the 100 aF on every node costs 6 % of its
 CPU (234 s against 221 s), and a 20 ns step limit saved 5 % (223 s against 234 s), because the time
 points follow the phase edges.
+
+The CI run of commit 22f52e1 on a clean clone, with nothing else running, ended in SIGNOFF PASS in both
+configurations and took 246 CPU-minutes (14662 user and 80 system seconds) and 34 minutes on 8 cores.
+No stage deck stopped except die 2's anchor, and the converter deck at ss_cold was restarted once.
+The budget of 200 is not met. The threshold bench, whose decks are those of the run of commit 5c399f0,
+took 20.8 CPU-minutes against 15.1 there, so the same decks ran about a third slower on this machine
+than on that run's; the README gives every bench against its line. No further saving was found that
+leaves every row's deck and tolerance as it is.

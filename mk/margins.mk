@@ -4,9 +4,7 @@
 CROSSINGS_OUT := build/signoff/crossings
 OVERLAP_OUT := build/signoff/overlap
 
-.PHONY: crossings overlap mismatch offset-blocks
-
-MISMATCH_OUT := build/signoff/mismatch
+.PHONY: crossings overlap offset-blocks
 
 # two ngspice processes at a time, each on one thread
 crossings: build
@@ -16,14 +14,6 @@ crossings: build
 overlap: build
 	signoff run margins/overlap.toml --only spec -j 2 --out $(OVERLAP_OUT); status=$$?; \
 	  cat $(OVERLAP_OUT)/spec/table.md; exit $$status
-
-# four fixed-seed mismatch samples of the whole converter at tt, at the nominal stage's trim code
-# Its rows are stretch rows, since the specification sets no offset or gain limit, and signoff ends a run
-# that judges nothing binding in SIGNOFF FAIL; the target fails only when the table is missing.
-mismatch: build
-	-signoff run margins/mismatch.toml --only spec -j 2 --out $(MISMATCH_OUT)
-	@test -s $(MISMATCH_OUT)/spec/table.md && grep -q "tt sample" $(MISMATCH_OUT)/spec/table.md
-	@cat $(MISMATCH_OUT)/spec/table.md
 
 # datasheet plot of the amplify-phase settling at one corner, e.g. make settle-plot CORNER=ss_cold
 PLOTS_OUT := build/signoff/plots

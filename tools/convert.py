@@ -70,6 +70,8 @@ def transistor_codes(setting, inputs, code):
         currents += measured
         restarts += parts
     conversions = sum(count for _, count in currents)
+    if not conversions:
+        raise adc_codes.MeasurementError("no converter deck ran to its end, so there is no supply current")
     print(f"deck_restarts = {restarts}")
     print(f"supply_conversions = {conversions}")
     return codes, sum(value * count for value, count in currents) / conversions

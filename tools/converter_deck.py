@@ -121,7 +121,6 @@ def body(inputs, trim, logic_model, include, options=OPTIONS, decisions=False):
     return "\n".join(lines) + "\n"
 
 
-
 STOP = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+)")
 
 

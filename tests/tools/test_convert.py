@@ -94,3 +94,10 @@ def test_transistor_codes_weigh_the_current_by_conversions(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "deck_restarts = 1" in out
     assert "supply_conversions = 3" in out
+
+
+def test_a_deck_that_stops_after_its_last_code_leaves_no_supply_current(monkeypatch):
+    setting = Setting()
+    monkeypatch.setattr(convert.spice_runs, "attempt", lambda deck: (True, stopped_log([30, 380], 20e-6)))
+    with pytest.raises(MeasurementError):
+        convert.transistor_codes(setting, [-0.47, -0.13], 17)
