@@ -78,6 +78,7 @@ unit:
 # every configuration in signoff/; a failed one does not stop the others
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
+	@echo "Open items (signoff/pending):"; sed -e '/^#/d' -e '/^$$/d' signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: build unit rules signoff
