@@ -831,6 +831,13 @@ transistor codes, the model before the change differed by 1 LSB on 15 of 24 inpu
 at ss_cold, and the new model on one input at each corner, an input within 0.1 LSB of a code edge (hand
 comparison of the dense runs' tables and codes at commit 9607130's parameters).
 
+The deck's tolerance is not the cause of the remaining differences. Eight of the dense inputs at tt (both
+ends, beside the first-cycle thresholds and one second-cycle threshold) gave the same code at the deck's
+reltol 2e-3 and at the sign-off's 1e-4, and the output before each decision moved by at most 102 uV
+referred to the input, about 0.1 LSB, largest at the ends of the range (``make dense``'s tolerance bench
+on commit 8fe2f97, recorded in "Dense input set"). In the same run's slow-corner sets, on the final
+model, the model's code differed by 1 LSB on 3 of 24 inputs at ss_cold and on 1 at ss_hot.
+
 The threshold and capmatch benches stay samples of their blocks
 ---------------------------------------------------------------
 
