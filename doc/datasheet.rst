@@ -53,7 +53,7 @@ An input v (differential volts) ideally converts to floor((v/Vref + 1) 512), lim
 Electrical characteristics
 --------------------------
 
-Figures are from the CI run of commit 5c399f0 (`.ci/run` on a clean clone, SIGNOFF PASS) unless a row
+Figures are from the CI run of commit 22f52e1 (`.ci/run` on a clean clone, SIGNOFF PASS) unless a row
 says otherwise. The residue stage (OTA, CMFB and capacitor network) is simulated from its extracted
 layout, and the switches, latches, bias mirror and kit cells from their schematics. Rows marked model come
 from the real-number model filled with the same corner's block simulations. The corners are tt (1.2 V,
@@ -101,37 +101,37 @@ from the real-number model filled with the same corner's block simulations. The 
    * - Interstage gain error after trim, \|dG\| (%)
      - 0.06
      - 0.0038
-     - 0.0020
+     - 0.0037
      - 0.0287
      - 0.0274
      - trim bench, extracted stage at the chosen code
    * - Reference gain error at the chosen code (%)
      -
-     - -0.024
-     - -0.151
+     - -0.025
+     - -0.155
      - 0.002
-     - -0.067
+     - -0.068
      - trim bench, extracted
    * - Largest trim step (%)
      - 0.07
      - 0.0657
-     - 0.0659
      - 0.0658
      - 0.0658
+     - 0.0657
      - network bench, extracted
    * - DNL after trim (LSB)
      - ±0.5
-     - 0.133
-     - 0.178
-     - 0.148
-     - 0.148
+     - 0.114
+     - 0.141
+     - 0.139
+     - 0.147
      - model bench
    * - INL after trim (LSB)
      -
-     - 0.113
-     - 0.116
-     - 0.287
-     - 0.301
+     - 0.118
+     - 0.146
+     - 0.253
+     - 0.335
      - model bench
    * - Missing codes after trim
      - 0
@@ -143,37 +143,37 @@ from the real-number model filled with the same corner's block simulations. The 
    * - SNDR, 1 kHz at -1 dBFS, after trim (dB)
      - 58 (goal)
      - 59.6
-     - 58.8
+     - 58.9
      - 59.1
      - 58.7
      - model bench, noise estimated
    * - SNDR without trim, code 16 (dB)
      -
      - 59.4
-     - 58.1
-     - 58.8
+     - 58.0
+     - 58.9
      - 58.4
      - model bench
    * - SFDR after trim (dB)
      -
      - 86.3
-     - 86.5
-     - 78.8
-     - 76.9
+     - 86.0
+     - 78.6
+     - 75.5
      - model bench
    * - Model against transistors, eight inputs (LSB)
      - 1
      - 1
-     - 1
-     - 1
+     - 0
+     - 0
      - 1
      - convert bench
    * - Residue settling error, amplify and hold (mV)
      - 0.25
-     - 0.010
-     - 0.017
-     - 0.040
+     - 0.014
+     - 0.028
      - 0.025
+     - 0.024
      - settle bench, extracted
    * - Amplify / hold loop phase margin (degrees)
      - 60
@@ -217,16 +217,89 @@ from the real-number model filled with the same corner's block simulations. The 
      - 150
      - 167
      - model bench, .noise and kT/C
+   * - Logic supply current, routed, 1.5 MHz (uA)
+     -
+     - 4.00
+     -
+     -
+     -
+     - flow bench, OpenSTA with the activity of 32 conversions
 
 The converter's error of 1 LSB at tt, ss_hot and ff_hot sits at the two end inputs (-0.47 V reads 31
-against 30, and 0.465 V reads 987 against 988), and at tt also at 0.1215 V (635 against 636). The reference gain is not trimmed, so the full-scale gain
-follows the stage's loss at each corner.
+against 30, and 0.465 V reads 987 against 988). The reference gain is not trimmed, so the full-scale gain
+follows the stage's loss at each corner. The supply current above is the transistors'; the sequencer and
+the correction adder add 4.00 uA at typical (4.80 uW from the routed netlist), 171.8 uA in all.
 
-Over four fixed-seed mismatch samples at tt, all converting at code 17 (`make mismatch` on commit
-6d0f490, whole converter with the extracted stage), the code at 0 V was 502, 501, 532 and 490 against 512,
-so the offset was -10, -11, +20 and -22 LSB. The converter has no offset cancellation, and this spread
-has not been traced to its devices. The codes at -0.45 and +0.45 V moved with the offset, and
-their span was 920 codes in every sample against 921 (-0.11 %, one code of the span).
+Mismatched dies
+~~~~~~~~~~~~~~~
+
+Each die below is one fixed-seed mismatch sample of the whole macro at tt, trimmed by the procedure of
+"Gain trim at test" on the model filled from that die's own dG table (make dies on commit 106221f; every die with its
+figures is in the record "Mismatched dies"). Thirty dies give \|dG\| and the model's DNL; eight of them
+were also converted on transistors at their own code, which gives the offset (code at 0 V less 512) and
+the full-scale gain error (span of the codes at -0.470 and +0.465 V against the ideal span).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 14 14 14
+
+   * - Figure
+     - Dies
+     - Mean
+     - Std
+     - Worst
+   * - \|dG\| at code 16, before trim (%)
+     - 30
+     - 0.0625
+     - 0.0229
+     - 0.1165
+   * - \|dG\| at the chosen code (%)
+     - 30
+     - 0.0161
+     - 0.0087
+     - 0.0327
+   * - dG table's error at the chosen code (%)
+     - 30
+     - 0.0022
+     - 0.0025
+     - 0.0112
+   * - DNL after trim, noiseless model of the die (LSB)
+     - 30
+     - 0.043
+     - 0.023
+     - 0.083
+   * - latch H threshold (mV)
+     - 30
+     - 130.0
+     - 10.7
+     - 149.6
+   * - latch L threshold (mV)
+     - 30
+     - -131.1
+     - 12.6
+     - -163.7
+   * - offset, code at 0 V less 512 (LSB)
+     - 8
+     - +0.0
+     - 15.1
+     - -22.0
+   * - full-scale gain error (%)
+     - 8
+     - -0.209
+     - 0.000
+     - -0.209
+
+After trim every one of the 30 dies met 0.06 % (worst 0.0327 %), where 17 of them were over it at code
+16. The procedure chose code 16 on 3 dies, 17 on 26 dies and 18 on one die. No die's model missed a code.
+On the whole converter at their own code the 8 dies read an offset of -10, -11, +20, -22, +6, -9, +9, +17
+LSB (14.1 LSB rms, about 14 mV at the input) and a full-scale gain error of -0.21 % on every die,
+which is a span of 956 codes from -0.470 to +0.465 V against 958.
+
+The converter's input-referred offset is about 4.2 times the OTA's offset in its closed-loop reset, so
+the OTA is its source, and on two dies traced block by block most of it came from the input devices of
+the PMOS cascodes' boosters (0.3 um / 0.13 um): 3.0 and 11.6 mV of 9.7 and 10.4 mV at the input (design
+notes, "Offset of a die traced block by block"). The converter has no offset cancellation; a system that
+needs a smaller offset removes it after the converter, for example from the code at 0 V.
 
 Timing of a conversion
 ----------------------
@@ -281,11 +354,11 @@ SystemVerilog task that reads output codes only):
    converter's noise so that each jump is known to 0.02 LSB. A jump of -2.29 LSB is 1 % of dG.
 3. It bisects the trim code on the sign of the worse break's dG (dG falls as the code rises).
 4. It measures both codes beside the sign change with the full count and keeps the one with the smaller
-   |dG|.
+   \|dG\|.
 
 Every conversion that the procedure asks for must arrive. If no drdy comes within 30 clock periods it stops
 with an error and sets no code. On the model of the drawn stage the procedure used 14357 to 14869
-conversions without noise and 20501 to 25109 with the estimated noise, which is 0.12 to 0.2 s at 125 kS/s.
+conversions without noise and 21013 to 25109 with the estimated noise, which is 0.12 to 0.2 s at 125 kS/s.
 Its tests inject dG of +0.5 % and -0.5 % with the thresholds moved by up to 60 mV, and it chose the best
 code in every case (trimtest bench).
 
@@ -300,6 +373,11 @@ Plots
 .. figure:: spectrum.png
 
    Spectrum of a 1 kHz sine at -1 dBFS with and without trim at ss_cold, from the model (same run).
+
+.. figure:: dies_gain_error.png
+
+   \|dG\| at the worse break point of each mismatch die at tt, at code 16 and at the code that the
+   procedure chose, from the dies record (make dies on commit 106221f, plotted by tools/die_record.py).
 
 .. figure:: dg_trim.png
 

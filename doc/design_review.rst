@@ -51,7 +51,7 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
        with dG(12) = +0.070 % and dG(13) = -0.010 % it keeps code 12 and misses the 0.06 % limit.
      - major
      - After the bisection the procedure measures both codes beside the sign change and keeps the smaller
-       |dG|, with enough conversions for 0.02 LSB on each discontinuity.
+       \|dG\|, with enough conversions for 0.02 LSB on each discontinuity.
      - trimtest bench (the four crossing cases of R18, own row trim_crossing_residual at most 0.5 steps)
        and gain_error_trimmed on the stage at the chosen code, at every corner.
    * - R5
@@ -229,11 +229,13 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
        sixth (48.7 us), and the bench fell back to reltol 3e-4 at several times the CPU. The CI inputs never
        hit it.
      - major
-     - The stops sat at the phase generator's and the strobe's edges, where a node with no capacitance of
-       its own left Newton without a solution. The converter deck puts 100 aF on every node (design notes,
-       "Whole-converter deck stops"), and converts the dense input set without a fallback.
-     - ``make dense`` (24 inputs at ss_cold and ss_hot, each code against ideal, recorded). convert bench
-       with no fallback in the CI log.
+     - The stops sat at the phase generator's and the strobe's edges: a Newton iterate left NaN in the
+       solution and every shorter retry started from it. The converter deck puts 100 aF on every node
+       (design notes, "Whole-converter deck stopped at fast phase edges"), and the dense set converts
+       without a fallback at both slow corners. The shunt moved the stops rather than removing them: the
+       convert bench's own inputs then stopped at ss_cold after five conversions, so a stopped converter
+       deck keeps the codes that it finished and a second deck converts the rest at the same options.
+     - ``make dense`` (commit 8fe2f97: 24 inputs at ss_cold and ss_hot, worst error 1 LSB, no fallback). convert bench at ss_cold (deck_restarts = 1 in the CI log).
    * - R26
      - The pending row drc_wide_spacing said that the kit's DRC deck run by signoff does not check the space
        beside wide metal, but its back run executes M1.e, M1.f, M2.e to M5.f and TM2.bR. Its LU.b half
@@ -250,9 +252,9 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
      - One die a sample. Every deck of a die places adc_analog and both latches first, the table's paths
        run one after another on one instance, and every deck prints the die's signature, the OTA's offset
        in its closed-loop reset after the release.
-     - dies bench, three dies at tt in CI (own rows die_gain_error_trimmed and die_signature_spread).
-       ``make dies`` (30 dies for dG and DNL, 8 on the whole converter), recorded in the README and the
-       datasheet.
+     - dies bench, three dies at tt in CI (own rows die_gain_error_trimmed and die_signature).
+       ``make dies`` on commit 106221f (30 dies for dG and DNL, 8 on the whole converter; \|dG\| after trim
+       at most 0.0327 % on all 30 dies), recorded in the README, the datasheet and the dies record.
    * - R28
      - Four dies read -10, -11, +20 and -22 LSB at 0 V, about 16 mV rms at the input, against about 4 mV
        expected from the OTA's input pair.
@@ -262,7 +264,8 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
        give most of it. No device changed: their size is set by saturation, and scaling them is left for
        the booster change of the 250 kS/s range. The datasheet states offset and full-scale gain with their
        spread.
-     - ``make offset-blocks`` (design notes, "Offset of a die traced block by block"). ``make dies``.
+     - ``make offset-blocks`` (design notes, "Offset of a die traced block by block"). ``make dies``
+       (offset of 8 dies at their own code: -10, -11, +20, -22, +6, -9, +9, +17 LSB, 14.1 LSB rms).
    * - R29
      - The supply figure had no logic in it, because the sequencer runs in Icarus and draws nothing in the
        deck.
@@ -308,7 +311,8 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
      - major
      - Savings first (network deck with operating-point nodesets, startup deck's step control), dies in CI
        without conversions, rate 1 in CI only as far as the plan's table allows.
-     - CPU of every bench in the README against the plan's table, from the final CI run.
+     - CPU of every bench in the README against the plan's table, from the CI run of commit 22f52e1
+       (246 CPU-minutes in all, over the 200; see the README).
    * - R35
      - The capmatch bench's operating point converged only by ngspice's transient fallback, because the
        trim network's series nodes reach vcm only through off bleed devices.
@@ -322,8 +326,8 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
      - The model gains the gain error and offset of the input held on Ch, the stage's offset in each
        amplify phase, and a reference gain measured from the anchor's first residues, all filled from the
        anchor deck the benches already run.
-     - convert bench (model_agreement at every corner). ``make dense`` (model codes beside the
-       transistors').
+     - convert bench (model_agreement at every corner: 1, 0, 0 and 1 LSB at tt, ss_cold, ss_hot and ff_hot in the CI run of commit 22f52e1). ``make dense`` (model codes beside the
+       transistors': 1 LSB on 3 of 24 inputs at ss_cold and on 1 at ss_hot).
    * - R37
      - The width of the switch from Ch to the OTA input changes the stage's gain by about 0.5 % between 8
        and 12 um, for a cause not traced.
@@ -344,4 +348,4 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
      - minor
      - Eight of the dense inputs were converted at tt at both tolerances, with the output at every decision
        recorded.
-     - ``make dense`` at tt with both tolerances, recorded.
+     - ``make dense`` at tt with both tolerances, recorded (0 of 8 codes differ between 2e-3 and 1e-4, levels within 102 uV at the input).
