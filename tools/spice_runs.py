@@ -121,12 +121,18 @@ def attempt(deck):
     return _checked(deck, *_ngspice(deck))
 
 
+def retry_deck(deck, number, options):
+    """The deck's copy for fallback try `number`, with the options of that try."""
+    retry = deck.with_name(f"{deck.stem}_fallback{number}.sp")
+    retry.write_text(with_fallback(deck.read_text(), options))
+    return retry
+
+
 def fallback(deck):
     """The log of a deck that stopped with a timestep too small, rerun with each of FALLBACK_OPTIONS in
     turn until it runs."""
     for number, options in enumerate(FALLBACK_OPTIONS, 1):
-        retry = deck.with_name(f"{deck.stem}_fallback{number}.sp")
-        retry.write_text(with_fallback(deck.read_text(), options))
+        retry = retry_deck(deck, number, options)
         print(f"{deck.name} stopped with a timestep too small; rerun {retry.name} with {options}", flush=True)
         stopped, text = attempt(retry)
         if not stopped:
@@ -150,11 +156,7 @@ def run(decks, workers=WORKERS, together=False):
             rerun = decks if together else stopped
             print(f"{', '.join(deck.name for deck in stopped)} stopped with a timestep too small; "
                   f"rerun {', '.join(deck.name for deck in rerun)} with {options}", flush=True)
-            retries = []
-            for deck in rerun:
-                retry = deck.with_name(f"{deck.stem}_fallback{number}.sp")
-                retry.write_text(with_fallback(deck.read_text(), options))
-                retries.append(retry)
+            retries = [retry_deck(deck, number, options) for deck in rerun]
             results.update(zip(rerun, pool.map(attempt, retries)))
     if stopped := [deck.name for deck in decks if results[deck][0]]:
         raise MeasurementError(f"ngspice stopped with a timestep too small on {', '.join(stopped)} at every tolerance")

@@ -123,3 +123,12 @@ def test_startup_deck_keeps_its_ramp_and_window():
     # the figure is the common mode over the period that ends 20 us after the ramp
     assert "meas tran cm_last avg cm_st from=2.93333e-05 to=3e-05" in lines
     assert "klu" in lines[1].split()
+
+
+def test_one_stopped_deck_goes_through_the_fallback_options(tmp_path, monkeypatch):
+    import spice_runs
+
+    monkeypatch.setattr(spice_runs, "_ngspice", _fake_ngspice({"a_fallback1"}))
+    deck, = _decks(tmp_path, ["a"])
+    assert spice_runs.fallback(deck) == "ran a_fallback2.sp\n"
+    assert ".option reltol=1e-4" in (tmp_path / "a_fallback2.sp").read_text()
