@@ -913,3 +913,14 @@ The budget of 200 is not met. The threshold bench, whose decks are those of the 
 took 20.8 CPU-minutes against 15.1 there, so the same decks ran about a third slower on this machine
 than on that run's; the README gives every bench against its line. No further saving was found that
 leaves every row's deck and tolerance as it is.
+
+The dies' DNL needed a wider ramp
+---------------------------------
+
+The first ``make dies`` run (commit 8fe2f97) stopped on most dies at the model's DNL with "the ramp does
+not reach both end codes". The code-density ramp ran to 1.02 times full scale, about 10 LSB past each end,
+and a die's model, which carries the die's offset, moved the range by up to 22 LSB, so code 0 or 1023 got
+no hits. The ramp now runs to 1.10 times full scale (51 LSB past each end) at the same hits per code. On
+the first five dies of that run the widened ramp gave DNL of 0.026 to 0.083 LSB with no missing code
+(hand runs of the model image with those dies' parameter files), and the later run of commit 106221f
+reached both end codes on all 30 dies.
