@@ -91,14 +91,14 @@ from the real-number model filled with the same corner's block simulations. The 
      - 1
      - 1
      - convert bench, transistors
-   * - Trim code chosen by the tester's procedure
+   * - Trim code chosen by the tester's procedure at that corner
      -
      - 17
      - 19
      - 17
      - 18
      - trim bench, model of the extracted stage
-   * - Interstage gain error after trim, \|dG\| (%)
+   * - Interstage gain error after trim at that corner's own code, \|dG\| (%)
      - 0.06
      - 0.0038
      - 0.0037
@@ -342,9 +342,14 @@ either rail (wake bench).
 Gain trim at test
 -----------------
 
-Each die needs its own trim code, because the stage's capacitor ratio and loss set dG. The tester
-applies differential DC inputs, reads codes and follows this procedure (rtl/trim_procedure.sv, a
-SystemVerilog task that reads output codes only):
+Each die needs its own trim code, because the stage's capacitor ratio and loss set dG.
+
+The \|dG\| after trim in the electrical table holds for a code found at that same corner. The stage's dG
+at a fixed code moves with temperature and supply, so a code found at 27 C and 1.2 V and kept at -20 C
+and 1.08 V on a slow die misses 0.06 %.
+
+The tester applies differential DC inputs, reads codes and follows this procedure (rtl/trim_procedure.sv,
+a SystemVerilog task that reads output codes only):
 
 1. At trim codes 0 and 31 it sweeps the input from 60 to 190 mV and from -190 to -60 mV in steps of a
    quarter LSB and finds each first-cycle break as the place where the code jump differs most between the

@@ -349,3 +349,9 @@ column says otherwise, and no limit of the specification was eased. R30 to R33, 
      - Eight of the dense inputs were converted at tt at both tolerances, with the output at every decision
        recorded.
      - ``make dense`` at tt with both tolerances, recorded (0 of 8 codes differ between 2e-3 and 1e-4, levels within 102 uV at the input).
+   * - R40
+     - The datasheet never said that trimmed \|dG\| needs a code found at that corner: a slow die's 27 C,
+       1.2 V code misses 0.06 % at -20 C, 1.08 V.
+     - minor
+     - Datasheet and README say so.
+     - None: documents only.

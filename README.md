@@ -40,7 +40,7 @@ same as above, in 61 minutes and 264 CPU-minutes.
 | hold_phase_margin (loop.pm_hold_deg) | ≥ 60° | 81.0 | 63.4 | 86.6 | 76.8 |
 | cmfb_phase_margin (loop.pm_cmfb_deg) | ≥ 45° | 83.6 | 91.7 | 84.0 | 84.0 |
 | startup (startup.cm_error_mv) | ≤ 20 mV | 4.3 | 9.2 | 4.8 | 1.0 |
-| gain_error_trimmed (trim.gain_error_pct, at the procedure's code) | ≤ 0.06 % | 0.0038 | 0.0037 | 0.0287 | 0.0274 |
+| gain_error_trimmed (trim.gain_error_pct, at the code that the procedure found at that corner) | ≤ 0.06 % | 0.0038 | 0.0037 | 0.0287 | 0.0274 |
 | threshold_error, 30 samples (schematic latch) | ≤ 60 mV | | 34.0 (worst of 30) | | |
 | convert_typical (typ.error_lsb, code 16) | ≤ 2 LSB | 1 | | | |
 | convert (convert.error_lsb, at the procedure's code) | ≤ 2 LSB | 1 | 0 | 1 | 1 |
